@@ -1,0 +1,89 @@
+convert: transimpedance in both ranges, sequencer running
+.include spice/tia.spice
+.include benches/lib/sense.inc
+.include benches/lib/seq.inc
+.param code=16
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vrefsupply refsupply 0 {vdd}
+iibias refsupply ibias 10u
+vvref vref_level 0 0.2
+xvref vref vref_level static_pin
+
+* TRIM CODE
+vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
+xt0 trim0 t0_level static_pin
+xt1 trim1 t1_level static_pin
+xt2 trim2 t2_level static_pin
+xt3 trim3 t3_level static_pin
+xt4 trim4 t4_level static_pin
+
+* HOST SIDE, 1 MHz CLOCK
+vclk clk_level 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+vrst rst_level 0 pwl(0 0 2u 0 2.005u {vddl})
+ven en_level 0 pwl(0 0 4u 0 4.005u {vddl})
+vrange range_level 0 pwl(0 0 60u 0 60.005u {vddl})
+xclk clk clk_level static_pin
+xrst rst_n rst_level static_pin
+xen en en_level static_pin
+xrange range range_level static_pin
+xseq vddl 0 clk rst_n en range amp_ok bias_en amp_en sel_lo sel_hi ready seq_harness
+
+* CHANNEL
+xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
+cadc out 0 20p
+
+* SENSE SOURCE
+* Two currents in each range; gains divide by the current measured at IN.
+iref refsupply ref pwl(0 1u 40u 1u 40.05u 5u 60u 5u 60.05u 0.1u 102u 0.1u 102.05u 0.6u)
+xmirror source ref 0 sense_mirror
+vsense in source 0
+csource in 0 10p
+
+* REPLICA RESISTORS
+* Bare branch resistors with 1 V across, IN end at VREF.
+vreplo_a replo_a 0 1.2
+vreplo_b replo_b 0 0.2
+xreplo replo_a replo_b 0 fbank_r500k
+vrephi_a rephi_a 0 1.2
+vrephi_b rephi_b 0 0.2
+xrephi rephi_a rephi_b 0 fbank_r3m9
+
+.control
+set num_threads=1
+save v(out) i(vsense) i(vreplo_b) i(vrephi_b)
+tran 20n 130u
+meas tran out_lo1 avg v(out) from=37u to=40u
+meas tran out_lo2 avg v(out) from=57u to=60u
+meas tran out_hi1 avg v(out) from=99u to=102u
+meas tran out_hi2 avg v(out) from=127u to=130u
+meas tran in_lo1 avg i(vsense) from=37u to=40u
+meas tran in_lo2 avg i(vsense) from=57u to=60u
+meas tran in_hi1 avg i(vsense) from=99u to=102u
+meas tran in_hi2 avg i(vsense) from=127u to=130u
+meas tran replica_lo avg i(vreplo_b) from=37u to=40u
+meas tran replica_hi avg i(vrephi_b) from=99u to=102u
+let gain_lo = (out_lo2 - out_lo1)/(in_lo2 - in_lo1)
+let gain_hi = (out_hi2 - out_hi1)/(in_hi2 - in_hi1)
+let r_lo = 1/replica_lo
+let r_hi = 1/replica_hi
+let gain_500k_kohm = gain_lo/1e3
+let gain_3m9_kohm = gain_hi/1e3
+let error_500k_pct = 100*(gain_lo/r_lo - 1)
+let error_3m9_pct = 100*(gain_hi/r_hi - 1)
+let replica_500k_kohm = r_lo/1e3
+let replica_3m9_kohm = r_hi/1e3
+echo "gain_500k_kohm = $&gain_500k_kohm"
+echo "gain_3m9_kohm = $&gain_3m9_kohm"
+echo "error_500k_pct = $&error_500k_pct"
+echo "error_3m9_pct = $&error_3m9_pct"
+echo "replica_500k_kohm = $&replica_500k_kohm"
+echo "replica_3m9_kohm = $&replica_3m9_kohm"
+.endc
+.end

@@ -1,0 +1,53 @@
+opamp_loop: op-amp as a follower into 20 pF at three output levels
+.include benches/lib/sense.inc
+.param code=16 which=0
+.param level={which == 0 ? 0.3 : which == 1 ? vdd/2 : vdd - 0.3}
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+iibias refsupply ibias 10u
+vvref vref_level 0 0.2
+xvref vref vref_level static_pin
+venable enable_level 0 {vdd}
+xenable en enable_level static_pin
+
+* TRIM CODE
+vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+* AMPLIFIER
+xbias vdd 0 ibias en itail isink icasp icasn iabp iabn idac bias
+xtrim vdd 0 t0 t1 t2 t3 t4 idac trima trimb trimdac
+xamp vdd 0 vref inn out en itail isink icasp icasn iabp iabn trima trimb opamp
+cload out 0 20p
+
+* FEEDBACK
+* Both inputs stay at VREF. The DC source moves OUT to the level under test,
+* and the AC source in series with the inverting gate breaks the loop.
+vlevel out feedback {level - 0.2}
+vinject feedback inn dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(feedback) v(inn) v(out)
+ac dec 20 10 1e9
+let loop = -v(feedback)/v(inn)
+wrdata loop_low.txt loop
+alterparam which=1
+reset
+ac dec 20 10 1e9
+let loop = -v(feedback)/v(inn)
+wrdata loop_middle.txt loop
+alterparam which=2
+reset
+ac dec 20 10 1e9
+let loop = -v(feedback)/v(inn)
+wrdata loop_high.txt loop
+.endc
+.end

@@ -1,0 +1,75 @@
+powerdown: VDD current and output leakage after the channel is put down
+.include spice/tia.spice
+.include benches/lib/sense.inc
+.include benches/lib/seq.inc
+.param code=16 iin=0.25u
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vrefsupply refsupply 0 {vdd}
+iibias refsupply ibias 10u
+vvref vref_level 0 0.2
+xvref vref vref_level static_pin
+
+* TRIM CODE
+vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
+xt0 trim0 t0_level static_pin
+xt1 trim1 t1_level static_pin
+xt2 trim2 t2_level static_pin
+xt3 trim3 t3_level static_pin
+xt4 trim4 t4_level static_pin
+
+* HOST SIDE, 1 MHz CLOCK
+vclk clk_level 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+vrst rst_level 0 pwl(0 0 2u 0 2.005u {vddl})
+ven en_level 0 pwl(0 0 4u 0 4.005u {vddl} 35u {vddl} 35.005u 0)
+vrange range_level 0 0
+xclk clk clk_level static_pin
+xrst rst_n rst_level static_pin
+xen en en_level static_pin
+xrange range range_level static_pin
+xseq vddl 0 clk rst_n en range amp_ok bias_en amp_en sel_lo sel_hi ready seq_harness
+
+* CHANNEL
+xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
+cadc out 0 20p
+
+* OUTPUT FORCED ONCE DOWN
+* Another channel on the shared ADC line holds OUT at 0 V, VDD/2 and VDD.
+vforce force 0 pwl(0 0 70u 0 72u {vdd/2} 100u {vdd/2} 102u {vdd} 130u {vdd})
+vforcegate forcegate 0 pwl(0 0 40u 0 40.01u 1)
+sforce out force forcegate 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
+* SENSE SOURCE
+iref refsupply ref {iin}
+xmirror source ref 0 sense_mirror
+vsense in source 0
+csource in 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) i(vforce) v(ready)
+tran 20n 130u
+meas tran ready_down avg v(ready) from=60u to=70u
+meas tran idd_0 avg i(vdd) from=65u to=70u
+meas tran idd_half avg i(vdd) from=95u to=100u
+meas tran idd_top avg i(vdd) from=125u to=130u
+meas tran leak_0 avg i(vforce) from=65u to=70u
+meas tran leak_half avg i(vforce) from=95u to=100u
+meas tran leak_top avg i(vforce) from=125u to=130u
+let idd_na = 1e9*max(max(abs(idd_0), abs(idd_half)), abs(idd_top))
+let out_leak_na = 1e9*max(max(abs(leak_0), abs(leak_half)), abs(leak_top))
+let ready_low = ready_down < 0.6
+echo "idd_na = $&idd_na"
+echo "out_leak_na = $&out_leak_na"
+echo "ready_low = $&ready_low"
+.endc
+.end

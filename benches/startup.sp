@@ -1,0 +1,72 @@
+startup: supplies ramped from 0 V in reset, then VDD lost and ramped late with EN high
+.include spice/tia.spice
+.include benches/lib/sense.inc
+.include benches/lib/seq.inc
+.param code=16 iin=0.25u
+
+* SUPPLIES AND REFERENCES
+* Both supplies rise together in reset. VDD is then lost and comes back at 60 us,
+* after the sequencer has left reset with EN high.
+vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 32u 0 60u 0 70u {vdd})
+vddl vddl 0 pwl(0 0 10u {vddl})
+vrefsupply refsupply 0 pwl(0 0 10u {vdd})
+iibias refsupply ibias 10u
+vvref vref_level 0 0.2
+xvref vref vref_level static_pin
+
+* TRIM CODE
+vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
+xt0 trim0 t0_level static_pin
+xt1 trim1 t1_level static_pin
+xt2 trim2 t2_level static_pin
+xt3 trim3 t3_level static_pin
+xt4 trim4 t4_level static_pin
+
+* HOST SIDE, 1 MHz CLOCK
+vclk clk_level 0 pulse(0 {vddl} 10.5u 5n 5n 495n 1u)
+vrst rst_level 0 pwl(0 0 35u 0 35.005u {vddl})
+ven en_level 0 pwl(0 0 10u {vddl})
+vrange range_level 0 {vddl}
+xclk clk clk_level static_pin
+xrst rst_n rst_level static_pin
+xen en en_level static_pin
+xrange range range_level static_pin
+xseq vddl 0 clk rst_n en range amp_ok bias_en amp_en sel_lo sel_hi ready seq_harness
+
+* CHANNEL
+xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
+cadc out 0 20p
+
+* OUTPUT HELD AT VDD/2 DURING THE RAMP
+vforce force 0 pwl(0 0 10u {vdd/2})
+vforcegate forcegate 0 pwl(0 1 28u 1 28.01u 0)
+sforce out force forcegate 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
+* SENSE SOURCE
+iref refsupply ref {iin}
+xmirror source ref 0 sense_mirror
+vsense in source 0
+csource in 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(ready) v(vdd) i(vforce)
+tran 20n 110u
+meas tran leak avg i(vforce) from=22u to=27u
+meas tran ready_early max v(ready) from=32u to=70u
+meas tran ready_end avg v(ready) from=105u to=110u
+let out_leak_na = 1e9*abs(leak)
+let ready_before_vdd = ready_early > 0.6
+let ready_after_vdd = ready_end > 0.6
+echo "out_leak_na = $&out_leak_na"
+echo "ready_before_vdd = $&ready_before_vdd"
+echo "ready_after_vdd = $&ready_after_vdd"
+.endc
+.end

@@ -1,0 +1,66 @@
+* as=ad=ps=pd left at 0 on every kit MOS so the kit computes junction areas
+
+.subckt bias vdd vss ibias en itail isink icasp icasn iabp iabn idac
+
+* ENABLE
+XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
+
+* REFERENCE, 1.25 uA per NMOS unit
+XMN0 xn0 ibias vss vss sg13_hv_nmos w=1u l=3u m=8 ; about 3.7 uA/sq, strong inversion
+XMNC0 ibias vnc xn0 vss sg13_hv_nmos w=2u l=1u m=8
+
+* START-UP
+* Carries ibias into the vnc diode while vnc is still low, so ibias cannot run up
+* before the cascodes conduct. In operation ibias sits below vnc and it is off.
+XMNS ibias ibias vnc vss sg13_hv_nmos w=1u l=1u
+
+* CASCODE GATES
+* Plain mirrors driven straight from ibias, so there is no self-biased loop to start.
+XMNL1 vpl ibias vss vss sg13_hv_nmos w=1u l=3u m=2
+XMPL1 vpl vpl vdd vdd sg13_hv_pmos w=1u l=2u m=2
+XMPL2 vnc vpl vdd vdd sg13_hv_pmos w=1u l=2u m=2
+XMNB vnc vnc vss vss sg13_hv_nmos w=1u l=4u
+XMNL2 vpc ibias vss vss sg13_hv_nmos w=1u l=3u m=2
+XMPB vpc vpc vdd vdd sg13_hv_pmos w=1u l=5u
+
+* PMOS REFERENCE, 1.25 uA per PMOS unit
+XMN1 xn1 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
+XMNC1 vp vnc xn1 vss sg13_hv_nmos w=2u l=1u m=2
+XMP0 xp0 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2 ; about 2.5 uA/sq, strong inversion
+XMPC0 vp vpc xp0 vdd sg13_hv_pmos w=2u l=1u m=2
+
+* SINK OUTPUTS
+XMN2 xn2 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
+XMNC2 itail vnc xn2 vss sg13_hv_nmos w=2u l=1u m=2
+XMN3 xn3 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
+XMNC3 icasp vnc xn3 vss sg13_hv_nmos w=2u l=1u m=2
+XMN4 xn4 ibias vss vss sg13_hv_nmos w=1u l=3u m=4
+XMNC4 iabp vnc xn4 vss sg13_hv_nmos w=2u l=1u m=4
+XMN5 xn5 ibias vss vss sg13_hv_nmos w=1u l=3u m=1
+XMNC5 idac vnc xn5 vss sg13_hv_nmos w=2u l=1u m=1
+
+* SOURCE OUTPUTS
+XMP1 xp1 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2
+XMPC1 isink vpc xp1 vdd sg13_hv_pmos w=2u l=1u m=2
+XMP2 xp2 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2
+XMPC2 icasn vpc xp2 vdd sg13_hv_pmos w=2u l=1u m=2
+XMP3 xp3 vp vdd vdd sg13_hv_pmos w=1u l=2u m=4
+XMPC3 iabn vpc xp3 vdd sg13_hv_pmos w=2u l=1u m=4
+
+* POWER-DOWN PARKING
+* ibias keeps flowing from the bench in power-down, so it is shunted to vss here.
+XMSN0 ibias enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSN1 vnc enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSP0 vp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP1 vpc en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP2 vpl en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP3 itail en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP4 icasp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP5 iabp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP6 idac en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSN2 isink enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSN3 icasn enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSN4 iabn enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+.ends bias

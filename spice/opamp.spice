@@ -1,0 +1,71 @@
+* as=ad=ps=pd left at 0 on every kit MOS so the kit computes junction areas
+
+.subckt opamp vdd vss inp inn out en itail isink icasp icasn iabp iabn trima trimb
+
+* ENABLE
+XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
+
+* TAIL, 2.5 uA in, 20 uA out
+XMTD xtd itail vdd vdd sg13_hv_pmos w=4u l=2u
+XMTDC itail icasp xtd vdd sg13_hv_pmos w=4u l=1u
+XMT xt itail vdd vdd sg13_hv_pmos w=4u l=2u m=8
+XMTC tail icasp xt vdd sg13_hv_pmos w=4u l=1u m=8
+
+* INPUT PAIR
+* 0.042 uA/um at L 1 um, gm/ID about 20 at 27 C (tables top out near 25), weak inversion for the trim step
+XMI1 trima inn tail tail sg13_hv_pmos w=240u l=1u ng=24
+XMI2 trimb inp tail tail sg13_hv_pmos w=240u l=1u ng=24
+
+* FOLDING SINKS, 2.5 uA in, 22.5 uA out
+XMSD xsd isink vss vss sg13_hv_nmos w=2u l=2u ; 2.5 uA/sq, strong inversion
+XMSDC isink icasn xsd vss sg13_hv_nmos w=2u l=1u
+XMS1 trima isink vss vss sg13_hv_nmos w=2u l=2u m=9
+XMS2 trimb isink vss vss sg13_hv_nmos w=2u l=2u m=9
+
+* CASCODES
+XMK1 ka icasn trima vss sg13_hv_nmos w=8u l=1u ng=2
+XMK2 gn icasn trimb vss sg13_hv_nmos w=8u l=1u ng=2
+XMGN icasn icasn vss vss sg13_hv_nmos w=1u l=6u
+XMC1 mir icasp ta vdd sg13_hv_pmos w=8u l=1u ng=2
+XMC2 gp icasp tb vdd sg13_hv_pmos w=8u l=1u ng=2
+XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u
+
+* TOP MIRROR
+XMM1 ta mir vdd vdd sg13_hv_pmos w=2u l=2u m=8 ; about 1.4 uA/sq, strong inversion
+XMM2 tb mir vdd vdd sg13_hv_pmos w=2u l=2u m=8
+
+* FLOATING CLASS-AB CONTROL
+XMA1 ka iabp mir vdd sg13_hv_pmos w=16u l=1u
+XMB1 mir iabn ka vss sg13_hv_nmos w=4u l=1u
+XMA2 gn iabp gp vdd sg13_hv_pmos w=4u l=1u
+XMB2 gp iabn gn vss sg13_hv_nmos w=2u l=1u
+
+* TRANSLINEAR STACKS
+XRP1 pa pa vdd vdd sg13_hv_pmos w=2.67u l=0.5u ; output PMOS over 12
+XRP2 iabp iabp pa vdd sg13_hv_pmos w=4u l=1u
+XRN1 na na vss vss sg13_hv_nmos w=1.33u l=0.5u ; output NMOS over 12
+XRN2 iabn iabn na vss sg13_hv_nmos w=2u l=1u
+
+* OUTPUT
+XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8
+XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4
+
+* COMPENSATION
+XCC1 trimb out cap_cmim w=45u l=45u
+XCC2 tb out cap_cmim w=45u l=45u
+
+* POWER-DOWN
+XMSP1 gp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP2 mir en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP3 iabp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSN1 gn enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSN2 iabn enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* Both ends of the compensation capacitors are held so OUT sees no drifting node.
+XMSP4 ta en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSP5 tb en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMSN3 trima enb vss vss sg13_hv_nmos w=1u l=0.5u
+XMSN4 trimb enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+.ends opamp

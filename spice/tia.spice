@@ -1,0 +1,29 @@
+.subckt tia vdd vddl vss in out vref ibias trim0 trim1 trim2 trim3 trim4
++ bias_en amp_en sel_lo sel_hi amp_ok
+
+* LEVEL SHIFTERS
+xshift_bias vdd vddl vss bias_en bias_on lshift
+xshift_amp vdd vddl vss amp_en amp_on lshift
+xshift_lo vdd vddl vss sel_lo lo_on lshift
+xshift_hi vdd vddl vss sel_hi hi_on lshift
+xshift_ok vdd vddl vss amp_on amp_ok downshift
+
+* BIAS AND TRIM
+xbias vdd vss ibias bias_on itail isink icasp icasn iabp iabn idac bias
+xtrim vdd vss trim0 trim1 trim2 trim3 trim4 idac trima trimb trimdac
+
+* AMPLIFIER AND FEEDBACK
+xamp vdd vss vref in out amp_on itail isink icasp icasn iabp iabn trima trimb opamp
+xfeedback vdd vss out in lo_on hi_on fbank
+
+* WIRE LOADS
+* Estimated from the floorplan: IN and OUT about 200 um of Metal2 each,
+* enables about 100 um from the shifter row.
+xwire_in in vss cparasitic c=25f
+xwire_out out vss cparasitic c=40f
+xwire_vref vref vss cparasitic c=20f
+xwire_bias bias_on vss cparasitic c=10f
+xwire_amp amp_on vss cparasitic c=10f
+xwire_lo lo_on vss cparasitic c=10f
+xwire_hi hi_on vss cparasitic c=10f
+.ends tia
