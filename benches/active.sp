@@ -54,7 +54,7 @@ tran 20n 45u
 meas tran ready_level avg v(ready) from=40u to=45u
 meas tran idd avg i(vdd) from=40u to=45u
 let idd_ua = -idd*1e6
-let ready_high = ready_level > 0.6
+let ready_high = ready_level gt 0.6
 echo "idd_ua = $&idd_ua"
 echo "ready_high = $&ready_high"
 .endc

@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsense)
-dc iref 0 8u 20n
+dc iref 0 10u 25n
 wrdata linearity.txt i(vsense) v(out)
 .endc
 .end

@@ -67,7 +67,7 @@ meas tran leak_half avg i(vforce) from=95u to=100u
 meas tran leak_top avg i(vforce) from=125u to=130u
 let idd_na = 1e9*max(max(abs(idd_0), abs(idd_half)), abs(idd_top))
 let out_leak_na = 1e9*max(max(abs(leak_0), abs(leak_half)), abs(leak_top))
-let ready_low = ready_down < 0.6
+let ready_low = ready_down lt 0.6
 echo "idd_na = $&idd_na"
 echo "out_leak_na = $&out_leak_na"
 echo "ready_low = $&ready_low"

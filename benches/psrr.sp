@@ -49,14 +49,14 @@ set num_threads=1
 alter vdd ac=1
 ac dec 10 1e5 1e5
 let rejection = -db(v(out))
-set rejection_lo = "$&rejection[0]"
+set rejection_lo = "$&rejection"
 alterparam range_hi=1
 reset
 alter vdd ac=1
 ac dec 10 1e5 1e5
 let rejection = -db(v(out))
 let psrr_500k_db = $rejection_lo
-let psrr_3m9_db = rejection[0]
+let psrr_3m9_db = rejection
 let psrr_100k_db = min(psrr_500k_db, psrr_3m9_db)
 echo "psrr_500k_db = $&psrr_500k_db"
 echo "psrr_3m9_db = $&psrr_3m9_db"

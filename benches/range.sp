@@ -49,9 +49,14 @@ csource in 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(range) v(ready)
 * 20 ns steps everywhere, so the gate edges are resolved
 tran 20n 160u 0 20n
 wrdata range.txt v(out)
+* READY must fall as soon as the host changes RANGE, not when the state machine follows
+meas tran ready_fall_up trig v(range) val=0.6 rise=1 targ v(ready) val=0.6 fall=1
+meas tran ready_fall_down trig v(range) val=0.6 fall=1 targ v(ready) val=0.6 fall=2
+let ready_fall_ns = 1e9*max(ready_fall_up, ready_fall_down)
+echo "ready_fall_ns = $&ready_fall_ns"
 .endc
 .end

@@ -63,8 +63,8 @@ meas tran leak avg i(vforce) from=22u to=27u
 meas tran ready_early max v(ready) from=32u to=70u
 meas tran ready_end avg v(ready) from=105u to=110u
 let out_leak_na = 1e9*abs(leak)
-let ready_before_vdd = ready_early > 0.6
-let ready_after_vdd = ready_end > 0.6
+let ready_before_vdd = ready_early gt 0.6
+let ready_after_vdd = ready_end gt 0.6
 echo "out_leak_na = $&out_leak_na"
 echo "ready_before_vdd = $&ready_before_vdd"
 echo "ready_after_vdd = $&ready_after_vdd"

@@ -26,7 +26,7 @@ vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 xbias vdd 0 ibias en itail isink icasp icasn iabp iabn idac bias
 xtrim vdd 0 t0 t1 t2 t3 t4 idac trima trimb trimdac
 xamp vdd 0 vref inn out en itail isink icasp icasn iabp iabn trima trimb opamp
-xfeedback vdd 0 out in sel_lo sel_hi fbank
+xfeedback vdd 0 out in sel_lo sel_hi en fbank
 vinject in inn dc 0 ac 1
 cload out 0 20p
 

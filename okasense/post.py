@@ -41,7 +41,11 @@ def wake(arguments):
 
     out_settled = measure.settling_time(time, out, arguments.release, OUT_TOLERANCE * abs(out[-1]))
     ready_high = measure.high_from(time, ready, arguments.ready_high, arguments.release)
-    return {"wake_us": max(out_settled, ready_high) / MICROSECOND}
+    return {
+        "wake_us": max(out_settled, ready_high) / MICROSECOND,
+        "out_settle_us": out_settled / MICROSECOND,
+        "ready_us": ready_high / MICROSECOND,
+    }
 
 
 def range_change(arguments):

@@ -7,7 +7,7 @@ XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
 
 * REFERENCE, 1.25 uA per NMOS unit
-XMN0 xn0 ibias vss vss sg13_hv_nmos w=1u l=3u m=8 ; about 3.7 uA/sq, strong inversion
+XMN0 xn0 ibias vss vss sg13_hv_nmos w=1u l=3u m=8 ; 1.25 uA/um at L 3 um, gm/ID 6.4
 XMNC0 ibias vnc xn0 vss sg13_hv_nmos w=2u l=1u m=8
 
 * START-UP
@@ -27,7 +27,7 @@ XMPB vpc vpc vdd vdd sg13_hv_pmos w=1u l=5u
 * PMOS REFERENCE, 1.25 uA per PMOS unit
 XMN1 xn1 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
 XMNC1 vp vnc xn1 vss sg13_hv_nmos w=2u l=1u m=2
-XMP0 xp0 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2 ; about 2.5 uA/sq, strong inversion
+XMP0 xp0 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2 ; 1.25 uA/um at L 2 um, gm/ID 4.7
 XMPC0 vp vpc xp0 vdd sg13_hv_pmos w=2u l=1u m=2
 
 * SINK OUTPUTS

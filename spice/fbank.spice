@@ -63,7 +63,7 @@ xhigh16 n30 n31 vss rhigh w=0.5u l=30.0u b=0
 xppd16 n31 b vss rppd w=0.5u l=287.6u b=0
 .ends fbank_r3m9
 
-.subckt fbank vdd vss out in sel_lo sel_hi
+.subckt fbank vdd vss out in sel_lo sel_hi en
 
 * 500 KOHM BRANCH
 xreslo out branchlo vss fbank_r500k
@@ -80,6 +80,24 @@ xinvlop sel_lo_n sel_lo vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xinvlon sel_lo_n sel_lo vss vss sg13_hv_nmos w=0.3u l=0.45u
 xinvhip sel_hi_n sel_hi vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xinvhin sel_hi_n sel_hi vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* IDLE BRANCH CLAMPS
+* While the amplifier is on, the branch whose gate is open is held at VSS, so its capacitor
+* already holds about OUT - 0.2 V when it joins at a range change and dumps little charge into IN.
+* A floating idle branch sits at OUT instead, and at 3.9 MOhm to 500 kOhm the 1.7 pF of Cf_lo
+* pulled OUT 0.17 V below its final value. Both clamps are off in power-down, so OUT still floats.
+xinvenp en_n en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xinvenn en_n en vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnorlop1 norlo_mid sel_lo vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xnorlop2 clamplo en_n norlo_mid vdd sg13_hv_pmos w=0.5u l=0.45u
+xnorlon1 clamplo sel_lo vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnorlon2 clamplo en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnorhip1 norhi_mid sel_hi vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+xnorhip2 clamphi en_n norhi_mid vdd sg13_hv_pmos w=0.5u l=0.45u
+xnorhin1 clamphi sel_hi vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnorhin2 clamphi en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+xclamplo branchlo clamplo vss vss sg13_hv_nmos w=0.5u l=0.45u  ; sinks up to 9 uA (OUT 3.4 V, 395 kOhm)
+xclamphi branchhi clamphi vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * TRANSMISSION GATES
 * Only the NMOS conducts with IN at 0.2 V. Its width keeps the on-resistance under 0.1 % of R at ff, 3.6 V,

@@ -9,18 +9,18 @@ XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
 * TAIL, 2.5 uA in, 20 uA out
 XMTD xtd itail vdd vdd sg13_hv_pmos w=4u l=2u
 XMTDC itail icasp xtd vdd sg13_hv_pmos w=4u l=1u
-XMT xt itail vdd vdd sg13_hv_pmos w=4u l=2u m=8
+XMT xt itail vdd vdd sg13_hv_pmos w=4u l=2u m=8 ; 0.62 uA/um at L 2 um, gm/ID 6.3
 XMTC tail icasp xt vdd sg13_hv_pmos w=4u l=1u m=8
 
 * INPUT PAIR
-* 0.042 uA/um at L 1 um, gm/ID about 20 at 27 C (tables top out near 25), weak inversion for the trim step
+* 0.042 uA/um at L 1 um, gm/ID 20 of at most 25, weak inversion for the trim step
 XMI1 trima inn tail tail sg13_hv_pmos w=240u l=1u ng=24
 XMI2 trimb inp tail tail sg13_hv_pmos w=240u l=1u ng=24
 
 * FOLDING SINKS, 2.5 uA in, 22.5 uA out
-XMSD xsd isink vss vss sg13_hv_nmos w=2u l=2u ; 2.5 uA/sq, strong inversion
+XMSD xsd isink vss vss sg13_hv_nmos w=2u l=2u
 XMSDC isink icasn xsd vss sg13_hv_nmos w=2u l=1u
-XMS1 trima isink vss vss sg13_hv_nmos w=2u l=2u m=9
+XMS1 trima isink vss vss sg13_hv_nmos w=2u l=2u m=9 ; 1.25 uA/um at L 2 um, gm/ID 7.9
 XMS2 trimb isink vss vss sg13_hv_nmos w=2u l=2u m=9
 
 * CASCODES
@@ -32,10 +32,12 @@ XMC2 gp icasp tb vdd sg13_hv_pmos w=8u l=1u ng=2
 XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u
 
 * TOP MIRROR
-XMM1 ta mir vdd vdd sg13_hv_pmos w=2u l=2u m=8 ; about 1.4 uA/sq, strong inversion
+XMM1 ta mir vdd vdd sg13_hv_pmos w=2u l=2u m=8 ; 0.7 uA/um at L 2 um, gm/ID 6.0
 XMM2 tb mir vdd vdd sg13_hv_pmos w=2u l=2u m=8
 
 * FLOATING CLASS-AB CONTROL
+* The mirror-branch pair is wider on the PMOS side because mir sits lower than gp.
+* At these sizes ka follows gn, so both NMOS cascodes see the same drain voltage.
 XMA1 ka iabp mir vdd sg13_hv_pmos w=16u l=1u
 XMB1 mir iabn ka vss sg13_hv_nmos w=4u l=1u
 XMA2 gn iabp gp vdd sg13_hv_pmos w=4u l=1u
@@ -48,14 +50,15 @@ XRN1 na na vss vss sg13_hv_nmos w=1.33u l=0.5u ; output NMOS over 12
 XRN2 iabn iabn na vss sg13_hv_nmos w=2u l=1u
 
 * OUTPUT
-XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8
-XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4
+XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 ; 1.75 uA/um, gm/ID 7.9, off leakage 3.3 nA at ff 125 C
+XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; 3.5 uA/um, gm/ID 11
 
 * COMPENSATION
-XCC1 trimb out cap_cmim w=45u l=45u
+XCC1 trimb out cap_cmim w=45u l=45u ; 3 pF each
 XCC2 tb out cap_cmim w=45u l=45u
 
 * POWER-DOWN
+* The output devices are the tri-state switch, so nothing is placed in series with out.
 XMSP1 gp en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSP2 mir en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSP3 iabp en vdd vdd sg13_hv_pmos w=1u l=0.5u

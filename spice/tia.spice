@@ -14,7 +14,7 @@ xtrim vdd vss trim0 trim1 trim2 trim3 trim4 idac trima trimb trimdac
 
 * AMPLIFIER AND FEEDBACK
 xamp vdd vss vref in out amp_on itail isink icasp icasn iabp iabn trima trimb opamp
-xfeedback vdd vss out in lo_on hi_on fbank
+xfeedback vdd vss out in lo_on hi_on amp_on fbank
 
 * WIRE LOADS
 * Estimated from the floorplan: IN and OUT about 200 um of Metal2 each,

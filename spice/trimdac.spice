@@ -15,7 +15,7 @@ XMIP4 tb4 t4 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMIN4 tb4 t4 vss vss sg13_hv_nmos w=1u l=0.5u
 
 * UNIT REFERENCE
-XMR iref iref vdd vdd sg13_hv_pmos w=1u l=10u m=14 ; 0.9 uA/sq, strong inversion
+XMR iref iref vdd vdd sg13_hv_pmos w=1u l=10u m=14 ; 0.09 uA/um at L 10 um, gm/ID 7.3
 
 * UNIT SOURCES
 XMU0 s0 iref vdd vdd sg13_hv_pmos w=1u l=10u m=1
