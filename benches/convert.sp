@@ -41,7 +41,8 @@ cadc out 0 20p
 
 * SENSE SOURCE
 * Two currents in each range; gains divide by the current measured at IN.
-iref refsupply ref pwl(0 1u 40u 1u 40.05u 5u 60u 5u 60.05u 0.1u 102u 0.1u 102.05u 0.6u)
+* The upper points keep OUT under 2.7 V with the 616 kOhm and 4.82 MOhm of slow, -40 C.
+iref refsupply ref pwl(0 1u 40u 1u 40.05u 4u 60u 4u 60.05u 0.1u 102u 0.1u 102.05u 0.5u)
 xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
@@ -57,7 +58,7 @@ xrephi rephi_a rephi_b 0 fbank_r3m9
 
 .control
 set num_threads=1
-save v(out) i(vsense) i(vreplo_b) i(vrephi_b)
+save v(out) v(in) i(vsense) i(vreplo_b) i(vrephi_b)
 tran 20n 130u
 meas tran out_lo1 avg v(out) from=37u to=40u
 meas tran out_lo2 avg v(out) from=57u to=60u
@@ -67,6 +68,8 @@ meas tran in_lo1 avg i(vsense) from=37u to=40u
 meas tran in_lo2 avg i(vsense) from=57u to=60u
 meas tran in_hi1 avg i(vsense) from=99u to=102u
 meas tran in_hi2 avg i(vsense) from=127u to=130u
+meas tran in_level_lo max v(in) from=57u to=60u
+meas tran in_level_hi max v(in) from=127u to=130u
 meas tran replica_lo avg i(vreplo_b) from=37u to=40u
 meas tran replica_hi avg i(vrephi_b) from=99u to=102u
 let gain_lo = (out_lo2 - out_lo1)/(in_lo2 - in_lo1)
@@ -85,5 +88,8 @@ echo "error_500k_pct = $&error_500k_pct"
 echo "error_3m9_pct = $&error_3m9_pct"
 echo "replica_500k_kohm = $&replica_500k_kohm"
 echo "replica_3m9_kohm = $&replica_3m9_kohm"
+* IN leaves VREF if OUT clips, and the mirror current then hides the error
+let in_shift_mv = 1e3*max(abs(in_level_lo - 0.2), abs(in_level_hi - 0.2))
+echo "in_shift_mv = $&in_shift_mv"
 .endc
 .end
