@@ -36,3 +36,35 @@ Detector current too high at fast, 125 C
 
 - Seen in a scratch run: 9.5 nA of VDD current for each shifter, against a power-down budget of 200 nA for the whole channel.
 - Fix: the detector devices were lengthened to 8 um, which halved it to 4.9 nA.
+
+Raw offset twice the plan's sigma
+---------------------------------
+
+- Seen in the first whole run: the offset sigma before trim was 1.32 mV over 20 samples at tt, against the 0.8 mV that the offset budget assumes. The trimmed rows still passed, with 1.39 mV of the 2 mV limit used at fast, 125 C.
+- Cause: the NMOS folding sinks were 36 um2 each at gm/ID 7.9, which puts about 1.5 mV of input-referred sigma on them alone (A_VT of 7 mV um).
+- Fix: sinks of 324 um2 (6 um by 6 um units, same W/L) and a top mirror of 128 um2. The sigma is now 0.60 mV at tt (``signoff sim signoff/tia.toml trim --corner tt``), and the follower margin fell from 79.6 to 71.9 degrees at its worst corner.
+
+Output leakage from the compensation capacitors
+-----------------------------------------------
+
+- Seen in a scratch power-down run at fast, 125 C: 8.6 nA of OUT leakage after each step of the forced output, close to the 10 nA limit.
+- Cause: in power-down the inner ends of the two Miller capacitors floated, and each step of OUT charged them through whatever leaked at those nodes.
+- Fix: small power-down switches hold the folding nodes at VSS and the top cascode sources at VDD. The leakage is 3.3 nA at fast, 125 C in the powerdown bench.
+
+Reference node ran up during the supply ramp
+--------------------------------------------
+
+- Seen in a scratch start-up run: the ibias node reached 13 V while VDD ramped, because the bench reference kept forcing 10 uA before the cascode gate had come up.
+- Fix: a start-up NMOS from ibias into the cascode-gate diode, which conducts only while that gate is low. The node now peaks at 1.8 V.
+
+Cascodes close to triode at fast, 125 C
+---------------------------------------
+
+- Seen in the scratch follower runs: the open-loop gain fell to 80.5 dB at the ends of the output swing.
+- Fix: a wider top mirror and tail, a higher PMOS cascode gate, narrower output devices (32 um PMOS, 16 um NMOS), and a mirror-branch floating pair resized so that its node follows the NMOS output gate. The gain is now 88.9 dB or more at every corner.
+
+Input pair in moderate inversion
+--------------------------------
+
+- Seen in the gm/ID tables: at 120 um by 1 um the pair ran at gm/ID 17, which makes the trim step depend more on process than the plan allows.
+- Fix: 240 um by 1 um, gm/ID 20 at tt, with the trim DAC reference retuned to 14 units.

@@ -18,10 +18,12 @@ XMI1 trima inn tail tail sg13_hv_pmos w=240u l=1u ng=24
 XMI2 trimb inp tail tail sg13_hv_pmos w=240u l=1u ng=24
 
 * FOLDING SINKS, 2.5 uA in, 22.5 uA out
-XMSD xsd isink vss vss sg13_hv_nmos w=2u l=2u
+* The sinks set most of the offset, so each is 324 um2 at the same W/L as a 2 um square
+* unit. That keeps their share of the input offset sigma near 0.5 mV.
+XMSD xsd isink vss vss sg13_hv_nmos w=6u l=6u
 XMSDC isink icasn xsd vss sg13_hv_nmos w=2u l=1u
-XMS1 trima isink vss vss sg13_hv_nmos w=2u l=2u m=9 ; 1.25 uA/um at L 2 um, gm/ID 7.9
-XMS2 trimb isink vss vss sg13_hv_nmos w=2u l=2u m=9
+XMS1 trima isink vss vss sg13_hv_nmos w=6u l=6u m=9 ; 0.42 uA/um at L 6 um, gm/ID 7.9
+XMS2 trimb isink vss vss sg13_hv_nmos w=6u l=6u m=9
 
 * CASCODES
 XMK1 ka icasn trima vss sg13_hv_nmos w=8u l=1u ng=2
@@ -32,8 +34,8 @@ XMC2 gp icasp tb vdd sg13_hv_pmos w=8u l=1u ng=2
 XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u
 
 * TOP MIRROR
-XMM1 ta mir vdd vdd sg13_hv_pmos w=2u l=2u m=8 ; 0.7 uA/um at L 2 um, gm/ID 6.0
-XMM2 tb mir vdd vdd sg13_hv_pmos w=2u l=2u m=8
+XMM1 ta mir vdd vdd sg13_hv_pmos w=4u l=4u m=8 ; 0.35 uA/um at L 4 um, gm/ID 6.0, 128 um2 for offset
+XMM2 tb mir vdd vdd sg13_hv_pmos w=4u l=4u m=8
 
 * FLOATING CLASS-AB CONTROL
 * The mirror-branch pair is wider on the PMOS side because mir sits lower than gp.
