@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Each finding below was fixed in the plan before any circuit was drawn. A second review later added two cases on the sequencer (S1 and S2).
 
-The last column names the bench that covers each finding and, where it has been run, its result. All results are from ``signoff sim`` or ``signoff run`` on ``signoff/tia.toml``, on the schematic with estimated wire loads.
+The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 72e0529, on the schematic with estimated wire loads, except the R10 timing, which is from ``signoff sim signoff/tia.toml trim --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -18,59 +18,59 @@ The last column names the bench that covers each finding and, where it has been 
      - Pure rhigh is 1.45 times nominal at slow and -40 C, so the 3.9 MOhm branch would need OUT = 3.04 V at 0.5 uA on a 3.0 V supply.
      - blocks a row
      - Each branch is rhigh in series with rppd, 40 % rhigh at typical. The 3.9 MOhm branch is 4.82 MOhm at slow and -40 C, and OUT stays 0.44 V from the rail.
-     - range at slow, -40 C: RESULT_R1
+     - range at slow, -40 C: the least rail distance at slow is 0.44 V at -40 C and 0.43 V at 125 C, and convert at slow reads 616.7 kOhm and 4816 kOhm with errors of +0.04 % and +0.03 %
    * - R2
      - A follower at OUT = VDD - 0.2 V puts the input pair at 2.8 V common mode on a 3.0 V supply, so the loop gain that is measured belongs to a mode that is never used.
      - blocks a row
      - opamp_loop keeps both inputs at VREF and sets OUT with a DC source in series with the feedback.
-     - opamp_loop at 0.3 V, VDD/2 and VDD - 0.3 V: RESULT_R2
+     - opamp_loop at 0.3 V, VDD/2 and VDD - 0.3 V: least margin 71.9 degrees (fast, -40 C) over the three levels
    * - R3
      - Cf sized at typical gives about 40 degrees at fast and 125 C, and a Cf large enough there makes the wake time 24 to 28 us.
      - blocks a row
      - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp runs at 5.1 MHz with 57 uA in the output stage.
-     - tia_loop at fast, 125 C and wake at slow, -40 C: RESULT_R3
+     - tia_loop at fast, 125 C and wake at slow, -40 C: 62.0 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 23.5 us at slow, -40 C
    * - R4
      - The EN synchroniser takes up to 3 us, so 3 + 3 + 18 counts reach 24 us before any settling margin.
      - degrades margin
      - Bias count 2 and READY count 17. The counts run on the synchronised amp_ok, which adds 2 us that the budget did not show, so wake-up is 23.5 us against the 25 us limit.
-     - wake at every corner: RESULT_R4. The cocotb case with EN on both sides of a clock edge is not built yet.
+     - wake at every corner: 23.5 us at every corner and temperature, set by READY. OUT settles 9.0 to 16.8 us after EN over the 27 wake runs. The cocotb case with EN on both sides of a clock edge is not built yet.
    * - R5
      - The gate on-resistance adds to R. A small NMOS gives 4 to 5 kOhm at fast and 125 C, +1.5 % against the 298 kOhm branch.
      - blocks a row
      - The 500 kOhm gate NMOS is 5.6 um wide, 313 Ohm at fast and 125 C (0.08 % of R).
-     - convert against a replica resistor: RESULT_R5
+     - convert against a replica resistor: error +0.081 % at fast and +0.038 % at slow in the 500 kOhm range
    * - R6
      - With 0.3 mV per unit at 27 C the step falls to 0.23 mV at -40 C, and the short side reaches only 7.0 mV.
      - blocks a row
      - The unit is 0.45 mV at 27 C and 0.36 mV or more at -40 C. Code 16 is the middle code.
-     - trimrange at every corner and temperature: RESULT_R6
+     - trimrange at every corner and temperature: spans of +10.87 mV and -11.59 mV at fast, -40 C, the least of nine runs
    * - R7
      - Every one of 20 samples must hold, and a 2.8 sigma sample with a PTAT correction drifts past 2 mV at 125 C.
      - blocks a row
      - Input pair of 240 um2 each, loads in strong inversion, trim read in the 500 kOhm range. Budget 1.82 mV at 2.8 sigma.
-     - trim over 20 samples at every corner and temperature: RESULT_R7. The model's 1000-sample yield is not built yet.
+     - trim over 20 samples at every corner and temperature: trimmed offset within 0.50 mV at 27 C and 0.67 mV over every corner and temperature, raw sigma 0.60 mV. The model's 1000-sample yield is not built yet.
    * - R8
      - At fast and 125 C OUT sits at 0.35 V in the 500 kOhm range, and closing the 3.9 MOhm gate pulls it to about 0.30 V.
      - blocks a row
      - The mixed resistor raises that branch to 395 kOhm (OUT 0.40 V). The idle branch is also clamped to VSS while the amplifier is on, so its capacitor is charged before it joins.
-     - range at fast, 125 C with 20 ns steps at the gate edges: RESULT_R8
+     - range at fast, 125 C with 20 ns steps at the gate edges: least rail distance 0.368 V at fast, 125 C
    * - R9
      - With VDDL, CLK and EN up while VDD ramps, the sequencer counts blind and raises READY with the analog part unpowered.
      - risk
      - amp_en returns from the VDD side as amp_ok, and the counts run only while it is high. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 17 us count is still not covered. A VDD-good detector would cover it.
-     - startup, VDD lost and ramped late with EN high: RESULT_R9
+     - startup, VDD lost and ramped late with EN high: READY stayed low with VDD missing and rose after VDD returned, at every corner (own rows ready_waits_for_vdd and ready_after_vdd)
    * - R10
      - A trim reading as a transient costs a CPU minute, and 360 of them exceed the CI time.
      - risk
      - The trim bench is three operating points and no transient.
-     - RESULT_R10
+     - the trim bench at tt alone (80 runs of three operating points each) took 9.4 CPU minutes, about 7 s a run, and the whole signoff run took 5.5 minutes on 8 cores
    * - S1
      - READY is still high just after RANGE changes, so a host that waits for READY reads the old range.
      - blocks a use
      - READY is gated with the raw RANGE pin equal to the active range, so it falls at once.
-     - range, own row ready_falls_on_range: RESULT_S1. The cocotb case is not built yet.
+     - range, own row ready_falls_on_range: READY falls 3.7 to 4.0 ns after RANGE changes, in both directions. The cocotb case is not built yet.
    * - S2
      - At 10 nA OUT starts at the rail after wake-up and decays for 21 us.
      - blocks a row
      - Both branches are selected for the first three clocks of AMP, so IN charges without OUT reaching a rail.
-     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: RESULT_S2
+     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 23.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.3 us after EN
