@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Each finding below was fixed in the plan before any circuit was drawn. A second review later added two cases on the sequencer (S1 and S2).
 
-The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 72e0529, on the schematic with estimated wire loads, except the R10 timing, which is from ``signoff sim signoff/tia.toml trim --corner tt``.
+The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 72e0529, on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ The last column names the bench that covers each finding and its result. Results
      - A trim reading as a transient costs a CPU minute, and 360 of them exceed the CI time.
      - risk
      - The trim bench is three operating points and no transient.
-     - the trim bench at tt alone (80 runs of three operating points each) took 9.4 CPU minutes, about 7 s a run, and the whole signoff run took 5.5 minutes on 8 cores
+     - one trim run (tt, 125 C, sample 1, three operating points) takes 8.2 s of CPU when the trim command is timed on that run's header and netlist. The 80 trim runs at tt took 9.4 CPU minutes, and the whole signoff run took 5.5 minutes on 8 cores
    * - S1
      - READY is still high just after RANGE changes, so a host that waits for READY reads the old range.
      - blocks a use

@@ -1,4 +1,3 @@
-"""Production trim on one mismatch sample: read at 27 C and code 16, pick, read at the run's temperature."""
 import os
 import pathlib
 import re
