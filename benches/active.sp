@@ -28,7 +28,7 @@ xt4 trim4 t4_level static_pin
 vclk clk_level 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 vrst rst_level 0 pwl(0 0 2u 0 2.005u {vddl})
 ven en_level 0 pwl(0 0 5u 0 5.005u {vddl})
-vrange range_level 0 0
+vrange range_level 0 pwl(0 0 45u 0 45.005u {vddl})
 xclk clk clk_level static_pin
 xrst rst_n rst_level static_pin
 xen en en_level static_pin
@@ -40,7 +40,9 @@ xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en s
 cadc out 0 20p
 
 * SENSE SOURCE
-iref refsupply ref {iin}
+* 0.25 uA in 500 kOhm, then 0.7 uA in 3.9 MOhm (OUT near 2.9 V), where the
+* clamped idle 500 kOhm branch also draws from OUT.
+iref refsupply ref pwl(0 {iin} 45u {iin} 45.05u 0.7u)
 xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
@@ -50,11 +52,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(ready)
-tran 20n 45u
-meas tran ready_level avg v(ready) from=40u to=45u
-meas tran idd avg i(vdd) from=40u to=45u
-let idd_ua = -idd*1e6
-let ready_high = ready_level gt 0.6
+tran 20n 85u
+meas tran ready_lo avg v(ready) from=40u to=45u
+meas tran ready_hi avg v(ready) from=80u to=85u
+meas tran idd_lo avg i(vdd) from=40u to=45u
+meas tran idd_hi avg i(vdd) from=80u to=85u
+let idd_500k_ua = -idd_lo*1e6
+let idd_3m9_ua = -idd_hi*1e6
+let idd_ua = max(idd_500k_ua, idd_3m9_ua)
+let ready_high = min(ready_lo, ready_hi) gt 0.6
+echo "idd_500k_ua = $&idd_500k_ua"
+echo "idd_3m9_ua = $&idd_3m9_ua"
 echo "idd_ua = $&idd_ua"
 echo "ready_high = $&ready_high"
 .endc

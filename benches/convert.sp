@@ -58,7 +58,7 @@ xrephi rephi_a rephi_b 0 fbank_r3m9
 
 .control
 set num_threads=1
-save v(out) v(in) i(vsense) i(vreplo_b) i(vrephi_b)
+save v(out) v(in) v(xdut.xfeedback.branchlo) v(xdut.xfeedback.branchhi) i(vsense) i(vreplo_b) i(vrephi_b)
 tran 20n 130u
 meas tran out_lo1 avg v(out) from=37u to=40u
 meas tran out_lo2 avg v(out) from=57u to=60u
@@ -70,6 +70,10 @@ meas tran in_hi1 avg i(vsense) from=99u to=102u
 meas tran in_hi2 avg i(vsense) from=127u to=130u
 meas tran in_level_lo max v(in) from=57u to=60u
 meas tran in_level_hi max v(in) from=127u to=130u
+let gate_drop_lo = v(xdut.xfeedback.branchlo) - v(in)
+let gate_drop_hi = v(xdut.xfeedback.branchhi) - v(in)
+meas tran drop_lo avg gate_drop_lo from=57u to=60u
+meas tran drop_hi avg gate_drop_hi from=127u to=130u
 meas tran replica_lo avg i(vreplo_b) from=37u to=40u
 meas tran replica_hi avg i(vrephi_b) from=99u to=102u
 let gain_lo = (out_lo2 - out_lo1)/(in_lo2 - in_lo1)
@@ -88,6 +92,10 @@ echo "error_500k_pct = $&error_500k_pct"
 echo "error_3m9_pct = $&error_3m9_pct"
 echo "replica_500k_kohm = $&replica_500k_kohm"
 echo "replica_3m9_kohm = $&replica_3m9_kohm"
+let gate_500k_ohm = drop_lo/in_lo2
+let gate_3m9_ohm = drop_hi/in_hi2
+echo "gate_500k_ohm = $&gate_500k_ohm"
+echo "gate_3m9_ohm = $&gate_3m9_ohm"
 * IN leaves VREF if OUT clips, and the mirror current then hides the error
 let in_shift_mv = 1e3*max(abs(in_level_lo - 0.2), abs(in_level_hi - 0.2))
 echo "in_shift_mv = $&in_shift_mv"

@@ -39,15 +39,29 @@ save v(feedback) v(inn) v(out)
 ac dec 20 10 1e9
 let loop = -v(feedback)/v(inn)
 wrdata loop_low.txt loop
+let loop_db = db(loop)
+let gain_dc = loop_db[0]
+set gain_low = "$&gain_dc"
 alterparam which=1
 reset
 ac dec 20 10 1e9
 let loop = -v(feedback)/v(inn)
 wrdata loop_middle.txt loop
+let loop_db = db(loop)
+let gain_dc = loop_db[0]
+set gain_middle = "$&gain_dc"
+meas ac unity when loop_db=0
+set unity_middle = "$&unity"
 alterparam which=2
 reset
 ac dec 20 10 1e9
 let loop = -v(feedback)/v(inn)
 wrdata loop_high.txt loop
+let loop_db = db(loop)
+let gain_dc = loop_db[0]
+let dc_gain_db = min(min(gain_dc, $gain_low), $gain_middle)
+let unity_mhz = $unity_middle/1e6
+echo "dc_gain_db = $&dc_gain_db"
+echo "unity_mhz = $&unity_mhz"
 .endc
 .end

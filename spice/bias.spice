@@ -8,7 +8,7 @@ XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
 
 * REFERENCE, 1.25 uA per NMOS unit
 XMN0 xn0 ibias vss vss sg13_hv_nmos w=1u l=3u m=8 ; 1.25 uA/um at L 3 um, gm/ID 6.4
-XMNC0 ibias vnc xn0 vss sg13_hv_nmos w=2u l=1u m=8
+XMNC0 ibias vnc xn0 vss sg13_hv_nmos w=2u l=1u m=8 ; gm/ID 14.6, leaves the mirror 0.30 V of VDS
 
 * START-UP
 * Carries ibias into the vnc diode while vnc is still low, so ibias cannot run up
@@ -20,17 +20,18 @@ XMNS ibias ibias vnc vss sg13_hv_nmos w=1u l=1u
 XMNL1 vpl ibias vss vss sg13_hv_nmos w=1u l=3u m=2
 XMPL1 vpl vpl vdd vdd sg13_hv_pmos w=1u l=2u m=2
 XMPL2 vnc vpl vdd vdd sg13_hv_pmos w=1u l=2u m=2
-XMNB vnc vnc vss vss sg13_hv_nmos w=1u l=4u
+XMNB vnc vnc vss vss sg13_hv_nmos w=1u l=4u ; gm/ID 4.1, VGS sets the NMOS cascode gates
 XMNL2 vpc ibias vss vss sg13_hv_nmos w=1u l=3u m=2
-XMPB vpc vpc vdd vdd sg13_hv_pmos w=1u l=5u
+XMPB vpc vpc vdd vdd sg13_hv_pmos w=1u l=5u ; gm/ID 2.0, VSG sets the PMOS cascode gates
 
 * PMOS REFERENCE, 1.25 uA per PMOS unit
 XMN1 xn1 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
 XMNC1 vp vnc xn1 vss sg13_hv_nmos w=2u l=1u m=2
 XMP0 xp0 vp vdd vdd sg13_hv_pmos w=1u l=2u m=2 ; 1.25 uA/um at L 2 um, gm/ID 4.7
-XMPC0 vp vpc xp0 vdd sg13_hv_pmos w=2u l=1u m=2
+XMPC0 vp vpc xp0 vdd sg13_hv_pmos w=2u l=1u m=2 ; gm/ID 8.8, same shape as every output cascode
 
 * SINK OUTPUTS
+* Units and cascodes repeat the reference pair, so every output sees its VDS.
 XMN2 xn2 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
 XMNC2 itail vnc xn2 vss sg13_hv_nmos w=2u l=1u m=2
 XMN3 xn3 ibias vss vss sg13_hv_nmos w=1u l=3u m=2
@@ -49,6 +50,7 @@ XMP3 xp3 vp vdd vdd sg13_hv_pmos w=1u l=2u m=4
 XMPC3 iabn vpc xp3 vdd sg13_hv_pmos w=2u l=1u m=4
 
 * POWER-DOWN PARKING
+* Minimum switches, since they only hold nodes at a rail.
 * ibias keeps flowing from the bench in power-down, so it is shunted to vss here.
 XMSN0 ibias enb vss vss sg13_hv_nmos w=1u l=0.5u
 XMSN1 vnc enb vss vss sg13_hv_nmos w=1u l=0.5u

@@ -8,9 +8,9 @@ XMIN enb en vss vss sg13_hv_nmos w=1u l=0.5u
 
 * TAIL, 2.5 uA in, 20 uA out
 XMTD xtd itail vdd vdd sg13_hv_pmos w=4u l=2u
-XMTDC itail icasp xtd vdd sg13_hv_pmos w=4u l=1u
+XMTDC itail icasp xtd vdd sg13_hv_pmos w=4u l=1u ; replica of the tail cascode
 XMT xt itail vdd vdd sg13_hv_pmos w=4u l=2u m=8 ; 0.62 uA/um at L 2 um, gm/ID 6.3
-XMTC tail icasp xt vdd sg13_hv_pmos w=4u l=1u m=8
+XMTC tail icasp xt vdd sg13_hv_pmos w=4u l=1u m=8 ; keeps the tail VDS at 0.37 V against 0.22 V VDSAT
 
 * INPUT PAIR
 * 0.042 uA/um at L 1 um, gm/ID 20 of at most 25, weak inversion for the trim step
@@ -20,46 +20,47 @@ XMI2 trimb inp tail tail sg13_hv_pmos w=240u l=1u ng=24
 * FOLDING SINKS, 2.5 uA in, 22.5 uA out
 * The sinks set most of the offset, so each is 324 um2 at the same W/L as a 2 um square
 * unit. That keeps their share of the input offset sigma near 0.5 mV.
-XMSD xsd isink vss vss sg13_hv_nmos w=6u l=6u
-XMSDC isink icasn xsd vss sg13_hv_nmos w=2u l=1u
-XMS1 trima isink vss vss sg13_hv_nmos w=6u l=6u m=9 ; 0.42 uA/um at L 6 um, gm/ID 7.9
+XMSD xsd isink vss vss sg13_hv_nmos w=6u l=6u ; one ninth of a sink
+XMSDC isink icasn xsd vss sg13_hv_nmos w=2u l=1u ; holds the diode VDS near the sinks' 0.32 V
+XMS1 trima isink vss vss sg13_hv_nmos w=6u l=6u m=9 ; 0.42 uA/um at L 6 um, gm/ID 7.6
 XMS2 trimb isink vss vss sg13_hv_nmos w=6u l=6u m=9
 
 * CASCODES
-XMK1 ka icasn trima vss sg13_hv_nmos w=8u l=1u ng=2
+XMK1 ka icasn trima vss sg13_hv_nmos w=8u l=1u ng=2 ; gm/ID 10.5, low VDSAT for the folding headroom
 XMK2 gn icasn trimb vss sg13_hv_nmos w=8u l=1u ng=2
-XMGN icasn icasn vss vss sg13_hv_nmos w=1u l=6u
-XMC1 mir icasp ta vdd sg13_hv_pmos w=8u l=1u ng=2
+XMGN icasn icasn vss vss sg13_hv_nmos w=1u l=6u ; gm/ID 3.5, long so its VGS sets the sinks' VDS
+XMC1 mir icasp ta vdd sg13_hv_pmos w=8u l=1u ng=2 ; gm/ID 6.2
 XMC2 gp icasp tb vdd sg13_hv_pmos w=8u l=1u ng=2
-XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u
+XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u ; gm/ID 2.7, one gate for the tail and top cascodes
 
 * TOP MIRROR
-XMM1 ta mir vdd vdd sg13_hv_pmos w=4u l=4u m=8 ; 0.35 uA/um at L 4 um, gm/ID 6.0, 128 um2 for offset
+XMM1 ta mir vdd vdd sg13_hv_pmos w=4u l=4u m=8 ; 0.35 uA/um at L 4 um, gm/ID 5.9, 128 um2 for offset
 XMM2 tb mir vdd vdd sg13_hv_pmos w=4u l=4u m=8
 
 * FLOATING CLASS-AB CONTROL
 * The mirror-branch pair is wider on the PMOS side because mir sits lower than gp.
 * At these sizes ka follows gn, so both NMOS cascodes see the same drain voltage.
-XMA1 ka iabp mir vdd sg13_hv_pmos w=16u l=1u
-XMB1 mir iabn ka vss sg13_hv_nmos w=4u l=1u
-XMA2 gn iabp gp vdd sg13_hv_pmos w=4u l=1u
-XMB2 gp iabn gn vss sg13_hv_nmos w=2u l=1u
+XMA1 ka iabp mir vdd sg13_hv_pmos w=16u l=1u ; 4.4 uA, gm/ID 12
+XMB1 mir iabn ka vss sg13_hv_nmos w=4u l=1u ; 6.7 uA, gm/ID 9.9
+XMA2 gn iabp gp vdd sg13_hv_pmos w=4u l=1u ; 6.6 uA, gm/ID 5.7
+XMB2 gp iabn gn vss sg13_hv_nmos w=2u l=1u ; 4.5 uA, gm/ID 9.1
 
 * TRANSLINEAR STACKS
 XRP1 pa pa vdd vdd sg13_hv_pmos w=2.67u l=0.5u ; output PMOS over 12
-XRP2 iabp iabp pa vdd sg13_hv_pmos w=4u l=1u
+XRP2 iabp iabp pa vdd sg13_hv_pmos w=4u l=1u ; replica of XMA2
 XRN1 na na vss vss sg13_hv_nmos w=1.33u l=0.5u ; output NMOS over 12
-XRN2 iabn iabn na vss sg13_hv_nmos w=2u l=1u
+XRN2 iabn iabn na vss sg13_hv_nmos w=2u l=1u ; replica of XMB2
 
 * OUTPUT
-XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 ; 1.75 uA/um, gm/ID 7.9, off leakage 3.3 nA at ff 125 C
-XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; 3.5 uA/um, gm/ID 11
+XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 ; 49 uA at tt, gm/ID 8.3, off leakage 3.3 nA at ff 125 C
+XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; 49 uA at tt, gm/ID 10.6
 
 * COMPENSATION
 XCC1 trimb out cap_cmim w=45u l=45u ; 3 pF each
 XCC2 tb out cap_cmim w=45u l=45u
 
 * POWER-DOWN
+* Minimum switches, since they only hold nodes at a rail.
 * The output devices are the tri-state switch, so nothing is placed in series with out.
 XMSP1 gp en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSP2 mir en vdd vdd sg13_hv_pmos w=1u l=0.5u
