@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Each finding below was fixed in the plan before any circuit was drawn. A second review later added two cases on the sequencer (S1 and S2).
 
-The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 72e0529, on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone.
+The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 3835db5, on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The last column names the bench that covers each finding and its result. Results
    * - R3
      - Cf sized at typical gives about 40 degrees at fast and 125 C, and a Cf large enough there makes the wake time 24 to 28 us.
      - blocks a row
-     - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp runs at 5.1 MHz with 57 uA in the output stage.
+     - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp has a unity-gain frequency of 4.8 MHz at tt, 27 C (opamp_loop), and its output stage carries about 49 uA at tt with zero input (operating point of the trimrange deck).
      - tia_loop at fast, 125 C and wake at slow, -40 C: 62.0 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 23.5 us at slow, -40 C
    * - R4
      - The EN synchroniser takes up to 3 us, so 3 + 3 + 18 counts reach 24 us before any settling margin.
@@ -37,7 +37,7 @@ The last column names the bench that covers each finding and its result. Results
    * - R5
      - The gate on-resistance adds to R. A small NMOS gives 4 to 5 kOhm at fast and 125 C, +1.5 % against the 298 kOhm branch.
      - blocks a row
-     - The 500 kOhm gate NMOS is 5.6 um wide, 313 Ohm at fast and 125 C (0.08 % of R).
+     - The 500 kOhm gate NMOS is 5.6 um wide, 325 Ohm at fast and 125 C (0.082 % of R, printed by convert).
      - convert against a replica resistor: error +0.081 % at fast and +0.038 % at slow in the 500 kOhm range
    * - R6
      - With 0.3 mV per unit at 27 C the step falls to 0.23 mV at -40 C, and the short side reaches only 7.0 mV.
@@ -63,7 +63,7 @@ The last column names the bench that covers each finding and its result. Results
      - A trim reading as a transient costs a CPU minute, and 360 of them exceed the CI time.
      - risk
      - The trim bench is three operating points and no transient.
-     - one trim run (tt, 125 C, sample 1, three operating points) takes 8.2 s of CPU when the trim command is timed on that run's header and netlist. The 80 trim runs at tt took 9.4 CPU minutes, and the whole signoff run took 5.5 minutes on 8 cores
+     - one trim run (tt, 125 C, sample 1, three operating points) takes 8.2 s of CPU when the trim command is timed on that run's header and netlist. The 80 trim runs at tt took 9.4 CPU minutes, and the whole signoff run on commit 72e0529 took 5.5 minutes on 8 cores
    * - S1
      - READY is still high just after RANGE changes, so a host that waits for READY reads the old range.
      - blocks a use

@@ -8,7 +8,7 @@ Idle feedback branch pulled OUT toward the rail at a range change
 
 - Seen in the range bench at tt, 27 C: going from 3.9 MOhm to 500 kOhm at 0.5 uA, OUT dipped to 0.254 V against a limit of 0.3 V from the rail.
 - Cause: with its gate open, the idle 500 kOhm branch floated up to OUT, so Cf_lo held no charge. When the gate closed, the branch node fell from 2.1 V to 0.2 V and about 3 pC landed on IN, and the loop overshot below the new final value.
-- Fix: while the amplifier is on, the idle branch node is clamped to VSS by a small NMOS, so Cf_lo already holds about OUT - 0.2 V when it joins. The clamps are off in power-down, so OUT still floats. The least rail distance is now 0.41 V at tt, 0.37 V at fast, 125 C and 0.44 V at slow, -40 C (range bench, schematic).
+- Fix: while the amplifier is on, the idle branch node is clamped to VSS by a small NMOS, so Cf_lo already holds about OUT - 0.2 V when it joins. The clamps are off in power-down, so OUT still floats. The least rail distance is now 0.41 V at tt, 27 C, 0.37 V at fast, 125 C and 0.44 V at slow, -40 C (range bench, signoff run, commit 3835db5).
 
 Power-down operating point was singular
 ---------------------------------------
@@ -22,49 +22,49 @@ Sequencer counted two clock edges per cycle in d_cosim
 
 - Seen in the first wake runs: READY rose 12.5 us after EN, and MAKE lasted 3 clocks instead of 4.
 - Cause: the input bridge had a band between its low and high thresholds, so every clock edge passed through X, and Icarus treats both 0 to X and X to 1 as rising edges.
-- Fix: one threshold at VDDL/2 in the bench harness. The counts are now exact and wake-up at tt, 27 C is 23.5 us.
+- Fix: one threshold at VDDL/2 in the bench harness. The counts are now exact and wake-up is 23.5 us at every corner (signoff run, commit 3835db5).
 
 Level shifter came up high during a cold supply ramp
 ----------------------------------------------------
 
-- Seen in a scratch run of the shifter at -40 C with VDD and VDDL ramped together over 10 us: the output reached 1.88 V.
+- Seen while the shifter was designed, in a run of the shifter alone at -40 C with VDD and VDDL ramped together over 10 us: the output reached 1.88 V. Runs of blocks alone are not kept in the project.
 - Cause: the VDDL-presence detector is a weak stack of long PMOS devices, which could not pull its node up as fast as VDD rose.
-- Fix: a 5 um by 5 um MIM capacitor from VDD to the detector node, so the node follows the ramp. The output now stays below 17 mV in every corner and ramp from 1 us to 100 us.
+- Fix: a 5 um by 5 um MIM capacitor from VDD to the detector node, so the node follows the ramp. In the same runs of the shifter alone the output then stayed below 17 mV at every corner and temperature for ramps of 1 us to 100 us. In the whole channel, the startup bench ramps both supplies in reset and reads 0.89 nA or less of output leakage (signoff run, commit 3835db5).
 
 Detector current too high at fast, 125 C
 ----------------------------------------
 
-- Seen in a scratch run: 9.5 nA of VDD current for each shifter, against a power-down budget of 200 nA for the whole channel.
-- Fix: the detector devices were lengthened to 8 um, which halved it to 4.9 nA.
+- Seen in a run of the shifter alone: 9.5 nA of VDD current for each shifter, against a power-down budget of 200 nA for the whole channel.
+- Fix: the detector devices were lengthened to 8 um, which halved it to 4.9 nA in the same run. The whole channel draws 28.7 nA in power-down at fast, 125 C (powerdown bench, signoff run, commit 3835db5).
 
 Raw offset twice the plan's sigma
 ---------------------------------
 
-- Seen in the first whole run: the offset sigma before trim was 1.32 mV over 20 samples at tt, against the 0.8 mV that the offset budget assumes. The trimmed rows still passed, with 1.39 mV of the 2 mV limit used at fast, 125 C.
+- Seen in the first whole signoff run (commit df428f9): the offset sigma before trim was 1.32 mV over 20 samples at tt, against the 0.8 mV that the offset budget assumes. The trimmed rows still passed, with 1.39 mV of the 2 mV limit used at fast, 125 C.
 - Cause: the NMOS folding sinks were 36 um2 each at gm/ID 7.9, which puts about 1.5 mV of input-referred sigma on them alone (A_VT of 7 mV um).
 - Fix: sinks of 324 um2 (6 um by 6 um units, same W/L) and a top mirror of 128 um2. The sigma is now 0.60 mV at tt (``signoff sim signoff/tia.toml trim --corner tt``), and the follower margin fell from 79.6 to 71.9 degrees at its worst corner.
 
 Output leakage from the compensation capacitors
 -----------------------------------------------
 
-- Seen in a scratch power-down run at fast, 125 C: 8.6 nA of OUT leakage after each step of the forced output, close to the 10 nA limit.
+- Seen in a power-down run of the amplifier blocks alone at fast, 125 C: 8.6 nA of OUT leakage after each step of the forced output, close to the 10 nA limit.
 - Cause: in power-down the inner ends of the two Miller capacitors floated, and each step of OUT charged them through whatever leaked at those nodes.
-- Fix: small power-down switches hold the folding nodes at VSS and the top cascode sources at VDD. The leakage is 3.3 nA at fast, 125 C in the powerdown bench.
+- Fix: small power-down switches hold the folding nodes at VSS and the top cascode sources at VDD. The leakage is 3.3 nA at fast, 125 C in the powerdown bench (signoff run, commit 3835db5).
 
 Reference node ran up during the supply ramp
 --------------------------------------------
 
-- Seen in a scratch start-up run: the ibias node reached 13 V while VDD ramped, because the bench reference kept forcing 10 uA before the cascode gate had come up.
-- Fix: a start-up NMOS from ibias into the cascode-gate diode, which conducts only while that gate is low. The node now peaks at 1.8 V.
+- Seen in a start-up run of the bias block alone: the ibias node reached 13 V while VDD ramped, because the bench reference kept forcing 10 uA before the cascode gate had come up.
+- Fix: a start-up NMOS from ibias into the cascode-gate diode, which conducts only while that gate is low. In the same run the node then peaked at 1.8 V. No committed bench records this peak yet.
 
 Cascodes close to triode at fast, 125 C
 ---------------------------------------
 
-- Seen in the scratch follower runs: the open-loop gain fell to 80.5 dB at the ends of the output swing.
-- Fix: a wider top mirror and tail, a higher PMOS cascode gate, narrower output devices (32 um PMOS, 16 um NMOS), and a mirror-branch floating pair resized so that its node follows the NMOS output gate. The gain is now 88.9 dB or more at every corner.
+- Seen in follower runs of the amplifier blocks alone: the open-loop gain fell to 80.5 dB at the ends of the output swing.
+- Fix: a wider top mirror and tail, a higher PMOS cascode gate, narrower output devices (32 um PMOS, 16 um NMOS), and a mirror-branch floating pair resized so that its node follows the NMOS output gate. The least DC loop gain of the opamp_loop bench over every corner, temperature and output level is now 94.5 dB (signoff run, commit 3835db5).
 
 Input pair in moderate inversion
 --------------------------------
 
-- Seen in the gm/ID tables: at 120 um by 1 um the pair ran at gm/ID 17, which makes the trim step depend more on process than the plan allows.
-- Fix: 240 um by 1 um, gm/ID 20 at tt, with the trim DAC reference retuned to 14 units.
+- Seen while the pair was sized from the gm/ID tables: at 120 um by 1 um the pair ran at gm/ID 17, which makes the trim step depend more on process than the plan allows.
+- Fix: 240 um by 1 um, with the trim DAC reference retuned to 14 units. The pair runs at gm/ID 19.9 in an operating point of the trimrange deck at tt, 27 C.

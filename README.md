@@ -54,7 +54,7 @@ Current flowing out of IN is positive.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` on commit 72e0529 (2026-12-22). They are schematic simulations with estimated wire loads, taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner. Offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF OPEN: every row that has a bench is met except the PSRR stretch row, and the rows of parts not built yet are open.
+Every figure below comes from `signoff run signoff/tia.toml` on commit 3835db5 (2026-12-22). They are schematic simulations with estimated wire loads, taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner. Offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF OPEN: every row that has a bench is met except the PSRR stretch row, and the rows of parts not built yet are open.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -76,7 +76,7 @@ Every figure below comes from `signoff run signoff/tia.toml` on commit 72e0529 (
 | linearity_500k | ≤ 0.2 % FS | 0.0002 % FS | fast, 125 °C |
 | pd_supply_current | ≤ 200 nA | 28.7 nA | fast, 125 °C |
 | pd_output_leakage | ≤ 10 nA | 3.27 nA | fast, 125 °C |
-| active_supply_current | ≤ 360 µA | 127.5 µA | tt |
+| active_supply_current | ≤ 360 µA | 142.5 µA | tt, 3.9 MΩ range at 0.7 µA (127.5 µA in 500 kΩ at 0.25 µA) |
 | startup_powered_down | ≤ 10 nA | 0.89 nA | fast |
 | noise_3m9 (stretch) | ≤ 400 µV rms | 289 µV rms | fast, 27 °C |
 | psrr_100k (stretch) | ≥ 40 dB | 12.0 dB, unmet | fast |
@@ -103,7 +103,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make signoff` compiles the sequencer for d_cosim and runs `signoff run signoff/tia.toml`, which takes about 6 minutes on 8 cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner. `.ci/run` installs what it uses and runs the tests and the whole sign-off.
+`make signoff` compiles the sequencer for d_cosim and runs `signoff run signoff/tia.toml`, which takes about 7 minutes on 8 cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner. `.ci/run` installs what it uses and runs the tests and the whole sign-off.
 
 ## Benches
 
@@ -111,7 +111,7 @@ The benches are plain ngspice decks in `benches/`. Each feeds the channel from a
 
 | Bench | Measures |
 |---|---|
-| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor |
+| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance |
 | wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA |
 | range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE |
 | trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature |
@@ -120,7 +120,7 @@ The benches are plain ngspice decks in `benches/`. Each feeds the channel from a
 | tia_loop | loop gain in each range, opened at the op-amp's inverting gate |
 | linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line |
 | powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD |
-| active | VDD current awake |
+| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported |
 | startup | supplies ramped in reset, then VDD lost and ramped late with EN high |
 | noise, psrr | stretch rows from .noise and .ac |
 
