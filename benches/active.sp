@@ -2,38 +2,14 @@ active: VDD current with the channel awake
 .include spice/tia.spice
 .include benches/lib/sense.inc
 .include benches/lib/seq.inc
+.include benches/lib/supplies.inc
+.include benches/lib/trim_pins.inc
+.include benches/lib/host.inc
 .param code=16 iin=0.25u
 
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vrefsupply refsupply 0 {vdd}
-iibias refsupply ibias 10u
-vvref vref_level 0 0.2
-xvref vref vref_level static_pin
-
-* TRIM CODE
-vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
-xt0 trim0 t0_level static_pin
-xt1 trim1 t1_level static_pin
-xt2 trim2 t2_level static_pin
-xt3 trim3 t3_level static_pin
-xt4 trim4 t4_level static_pin
-
-* HOST SIDE, 1 MHz CLOCK
-vclk clk_level 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
-vrst rst_level 0 pwl(0 0 2u 0 2.005u {vddl})
+* EN AND RANGE
 ven en_level 0 pwl(0 0 5u 0 5.005u {vddl})
 vrange range_level 0 pwl(0 0 45u 0 45.005u {vddl})
-xclk clk clk_level static_pin
-xrst rst_n rst_level static_pin
-xen en en_level static_pin
-xrange range range_level static_pin
-xseq vddl 0 clk rst_n en range amp_ok bias_en amp_en sel_lo sel_hi ready seq_harness
 
 * CHANNEL
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia

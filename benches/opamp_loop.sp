@@ -1,23 +1,16 @@
 opamp_loop: op-amp as a follower into 20 pF at three output levels
 .include benches/lib/sense.inc
+.include benches/lib/references.inc
+.include benches/lib/trim_code.inc
 .param code=16 which=0
 .param level={which == 0 ? 0.3 : which == 1 ? vdd/2 : vdd - 0.3}
 
-* SUPPLIES AND REFERENCES
+* SUPPLY AND ENABLE
+* The leaves are placed without their level shifters, so en is held from VDD.
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
-iibias refsupply ibias 10u
-vvref vref_level 0 0.2
-xvref vref vref_level static_pin
 venable enable_level 0 {vdd}
 xenable en enable_level static_pin
-
-* TRIM CODE
-vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * AMPLIFIER
 xbias vdd 0 ibias en itail isink icasp icasn iabp iabn idac bias

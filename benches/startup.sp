@@ -2,40 +2,23 @@ startup: supplies ramped from 0 V in reset, then VDD lost and ramped late with E
 .include spice/tia.spice
 .include benches/lib/sense.inc
 .include benches/lib/seq.inc
+.include benches/lib/references.inc
+.include benches/lib/trim_pins.inc
+.include benches/lib/host_pins.inc
 .param code=16 iin=0.25u
 
-* SUPPLIES AND REFERENCES
+* SUPPLY RAMPS
 * Both supplies rise together in reset. VDD is then lost and comes back at 60 us,
 * after the sequencer has left reset with EN high.
 vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 32u 0 60u 0 70u {vdd})
 vddl vddl 0 pwl(0 0 10u {vddl})
 vrefsupply refsupply 0 pwl(0 0 10u {vdd})
-iibias refsupply ibias 10u
-vvref vref_level 0 0.2
-xvref vref vref_level static_pin
 
-* TRIM CODE
-vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
-xt0 trim0 t0_level static_pin
-xt1 trim1 t1_level static_pin
-xt2 trim2 t2_level static_pin
-xt3 trim3 t3_level static_pin
-xt4 trim4 t4_level static_pin
-
-* HOST SIDE, 1 MHz CLOCK
+* HOST, CLOCK FROM THE END OF THE RAMP
 vclk clk_level 0 pulse(0 {vddl} 10.5u 5n 5n 495n 1u)
 vrst rst_level 0 pwl(0 0 35u 0 35.005u {vddl})
 ven en_level 0 pwl(0 0 10u {vddl})
 vrange range_level 0 {vddl}
-xclk clk clk_level static_pin
-xrst rst_n rst_level static_pin
-xen en en_level static_pin
-xrange range range_level static_pin
-xseq vddl 0 clk rst_n en range amp_ok bias_en amp_en sel_lo sel_hi ready seq_harness
 
 * CHANNEL
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia

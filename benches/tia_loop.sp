@@ -1,26 +1,20 @@
 tia_loop: TIA loop gain in each range, 10 pF at IN
 .include benches/lib/sense.inc
+.include benches/lib/references.inc
+.include benches/lib/trim_code.inc
 .param code=16 range_hi=0
 
-* SUPPLIES AND REFERENCES
+* SUPPLY, ENABLE AND RANGE
+* The leaves are placed without their level shifters, so en and the range
+* selects are held from VDD.
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
-iibias refsupply ibias 10u
-vvref vref_level 0 0.2
-xvref vref vref_level static_pin
 venable enable_level 0 {vdd}
 xenable en enable_level static_pin
 vlo lo_level 0 {vdd*(1-range_hi)}
 vhi hi_level 0 {vdd*range_hi}
 xsel_lo sel_lo lo_level static_pin
 xsel_hi sel_hi hi_level static_pin
-
-* TRIM CODE
-vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * CHANNEL, LOOP OPENED AT THE INVERTING GATE
 xbias vdd 0 ibias en itail isink icasp icasn iabp iabn idac bias
@@ -29,6 +23,17 @@ xamp vdd 0 vref inn out en itail isink icasp icasn iabp iabn trima trimb opamp
 xfeedback vdd 0 out in sel_lo sel_hi en fbank
 vinject in inn dc 0 ac 1
 cload out 0 20p
+
+* WIRE LOADS
+* The channel's estimates from spice/tia.spice. IN's load goes on the feedback
+* side of the break, and en carries both the bias and the amplifier enable.
+xwire_in in 0 cparasitic c=25f
+xwire_out out 0 cparasitic c=40f
+xwire_vref vref 0 cparasitic c=20f
+xwire_bias en 0 cparasitic c=10f
+xwire_amp en 0 cparasitic c=10f
+xwire_lo sel_lo 0 cparasitic c=10f
+xwire_hi sel_hi 0 cparasitic c=10f
 
 * SENSE SOURCE, 0.25 uA
 iref refsupply ref 0.25u

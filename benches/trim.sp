@@ -1,36 +1,18 @@
 trim: offset at zero input, 500 kOhm range, one trim code
 .include spice/tia.spice
 .include benches/lib/sense.inc
+.include benches/lib/supplies.inc
+.include benches/lib/trim_pins.inc
+.include benches/lib/enables.inc
 .param code=16
 
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vrefsupply refsupply 0 {vdd}
-iibias refsupply ibias 10u
-vvref vref_level 0 0.2
-xvref vref vref_level static_pin
-
-* TRIM CODE
-vt0 t0_level 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3_level 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4_level 0 {vdd*(floor(code/16)-2*floor(code/32))}
-xt0 trim0 t0_level static_pin
-xt1 trim1 t1_level static_pin
-xt2 trim2 t2_level static_pin
-xt3 trim3 t3_level static_pin
-xt4 trim4 t4_level static_pin
-
-* ENABLES HELD FROM VDDL THROUGH THE LEVEL SHIFTERS
-vhigh high 0 {vddl}
-xbias_en bias_en high static_pin
-xamp_en amp_en high static_pin
+* 500 kOHM RANGE
 xsel_lo sel_lo high static_pin
 xsel_hi sel_hi 0 static_pin
 
 * CHANNEL
+* Instance order sets each device's mismatch draw, so the amp_ok load stays
+* after xdut to keep the samples as recorded.
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
 cadc out 0 20p
 xamp_ok_load amp_ok_buffer amp_ok vddl 0 sg13g2_buf_1

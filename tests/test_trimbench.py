@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 from okasense import ngspice, trimbench
@@ -21,6 +23,24 @@ def test_deck_reads_at_the_asked_temperature_and_code(tmp_path):
     assert ".param code=16" not in deck
     assert f".include {tmp_path / 'cells.spice'}" in deck
     assert deck.index(".lib") < deck.index(".param code=21")
+
+
+def test_deck_includes_resolve_from_any_folder(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    deck = trimbench.deck_text(header, netlist, code=16, temperature=27.0)
+    includes = [pathlib.Path(line.split()[1]) for line in deck.splitlines() if line.startswith(".include")]
+    bench_files = [path for path in includes if path != netlist]
+
+    assert all(path.is_absolute() and path.exists() for path in bench_files)
+    assert trimbench.ROOT / "benches/lib/supplies.inc" in bench_files
+
+    # ngspice reads an include inside an include from the including file's folder
+    for path in bench_files:
+        for line in path.read_text().splitlines():
+            if line.startswith(".include"):
+                assert (path.parent / line.split()[1]).exists()
 
 
 def test_deck_keeps_the_run_temperature(tmp_path):
