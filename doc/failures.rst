@@ -68,3 +68,31 @@ Input pair in moderate inversion
 
 - Seen while the pair was sized from the gm/ID tables: at 120 um by 1 um the pair ran at gm/ID 17, which makes the trim step depend more on process than the plan allows.
 - Fix: 240 um by 1 um, with the trim DAC reference retuned to 14 units. The pair runs at gm/ID 19.9 in an operating point of the trimrange deck at tt, 27 C.
+
+Supply ripple reached OUT through the PMOS cascode node
+-------------------------------------------------------
+
+- Seen in the psrr bench (signoff run, commit 3835db5): 12.0 dB at 100 kHz at fast, 14.9 dB at slow, against the 40 dB stretch row. Runs of the psrr deck with the ripple on the VDD of one block at a time, at tt, put the op-amp's own supply path first: -13.5 dB at OUT in the 3.9 MOhm range, against -46 dB or less from every other block.
+- Cause: one Miller capacitor ran from OUT to tb, the source of the top PMOS cascode. Its gate icasp comes from a diode to VDD, so tb follows VDD, and between the dominant pole and the unity-gain frequency OUT integrates against tb. In the 3.9 MOhm range the 10 pF at IN gives a noise gain near 19 at 100 kHz, which leaves the TIA loop little gain to correct it.
+- The row was met on the third of three attempts, each on the op-amp alone. The three are below.
+
+PSRR attempt 1: both Miller capacitors on trimb
+-----------------------------------------------
+
+- Change: XCC2 moved from tb to trimb, beside XCC1, so OUT integrates against the NMOS cascode source, which is referenced to VSS.
+- Figures: PSRR 45.1 dB at slow and 44.1 dB at fast. The follower margin at the first unity crossing rose to over 100 degrees, but the loop gain peaked again at +4.7 dB near 35 MHz, where the phase had passed -180 degrees. The gain margin was -3.2 dB at fast, -40 C, so the follower would oscillate.
+- Cause: the half of the signal that goes through the top mirror reaches gp from tb, which now carries no capacitor. A larger Miller capacitor did not move the peak, and a series resistor or a capacitor across gp and gn made it worse.
+- These figures come from runs of the psrr and opamp_loop decks with the changed op-amp netlist, which are not kept.
+
+PSRR attempt 2: larger top mirror
+---------------------------------
+
+- Change: as attempt 1, with the top mirror at 8 um by 8 um units (same W/L, 512 um2 of gate on mir). The slower mirror pole takes the mirror path's gain down before the output stage's local loop runs out of phase.
+- Figures: PSRR 45.1 dB at slow and 44.0 dB at fast. Follower margin 75.1 degrees at its worst corner (fast, -40 C) and a gain margin of at least 16.6 dB. The TIA loop margins were unchanged (62.0 degrees in the 3.9 MOhm range at fast, 125 C).
+- Failure: wake_10na read 26.6 us at tt, 125 C (limit 25 us), and 24.4 us at fast, 125 C. At enable the mirror took longer to come up from VDD, so the folding cascode pulled gp down to 0.3 V. OUT jumped to VDD, kicked IN to 0.7 V through Cf_hi, and then sat at VSS for 12 us while IN discharged through 3.9 MOhm. Two runs of the range and wake benches at tt, 125 C also stopped on d_cosim's 'time reversal' error. These figures come from a whole signoff run in a scratch copy with this netlist, which is not kept.
+
+PSRR attempt 3: mirror gate parked at VSS in power-down
+-------------------------------------------------------
+
+- Change: as attempt 2, with the power-down switch on mir moved from VDD to VSS (XMSN5). The mirror then starts at full current on enable and pulls gp up, and OUT heads toward VSS, where it has to go anyway. The drains of the mirror are still held at VDD in power-down, so no current flows.
+- Figures: PSRR 45.1 dB at slow and 44.0 dB at fast. Every row that was met stays met. The 10 nA wake-up settles 13.4 us after EN at tt, 125 C, against 26.6 us in attempt 2. The worst trimmed offset moved from 0.67 mV to 0.87 mV (fast, 125 C, limit 2 mV), and the raw sigma from 0.60 mV to 0.58 mV. These figures come from a whole signoff run of the schematic in a scratch copy; the results table names the run that now stands.

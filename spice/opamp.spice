@@ -34,8 +34,10 @@ XMC2 gp icasp tb vdd sg13_hv_pmos w=8u l=1u ng=2
 XMGP icasp icasp vdd vdd sg13_hv_pmos w=1u l=3u ; gm/ID 2.7, one gate for the tail and top cascodes
 
 * TOP MIRROR
-XMM1 ta mir vdd vdd sg13_hv_pmos w=4u l=4u m=8 ; 0.35 uA/um at L 4 um, gm/ID 5.9, 128 um2 for offset
-XMM2 tb mir vdd vdd sg13_hv_pmos w=4u l=4u m=8
+* 512 um2 of gate on mir puts the mirror pole below the output stage's local loop.
+* A smaller mirror peaks the loop near 35 MHz once both Miller caps sit on trimb.
+XMM1 ta mir vdd vdd sg13_hv_pmos w=8u l=8u m=8 ; 0.18 uA/um at L 8 um, gm/ID 5.9
+XMM2 tb mir vdd vdd sg13_hv_pmos w=8u l=8u m=8
 
 * FLOATING CLASS-AB CONTROL
 * The mirror-branch pair is wider on the PMOS side because mir sits lower than gp.
@@ -56,19 +58,25 @@ XMOP out gp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 ; 49 uA at tt, gm/ID 8.3, off
 XMON out gn vss vss sg13_hv_nmos w=16u l=0.5u ng=4 ; 49 uA at tt, gm/ID 10.6
 
 * COMPENSATION
+* Both caps go to the NMOS cascode source, so OUT integrates against a ground-referenced
+* node. On tb, which follows VDD through icasp, the supply reached OUT at 12 dB PSRR.
 XCC1 trimb out cap_cmim w=45u l=45u ; 3 pF each
-XCC2 tb out cap_cmim w=45u l=45u
+XCC2 trimb out cap_cmim w=45u l=45u
 
 * POWER-DOWN
 * Minimum switches, since they only hold nodes at a rail.
 * The output devices are the tri-state switch, so nothing is placed in series with out.
 XMSP1 gp en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMSP2 mir en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSP3 iabp en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSN1 gn enb vss vss sg13_hv_nmos w=1u l=0.5u
 XMSN2 iabn enb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* Both ends of the compensation capacitors are held so OUT sees no drifting node.
+* The mirror gate waits at VSS, so the large mirror comes up at full current on enable
+* and pulls the output gates high instead of letting them sag. With mir parked at VDD,
+* gp fell to 0.3 V on enable, OUT kicked IN to 0.7 V and the 10 nA wake took 26.6 us.
+XMSN5 mir enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* The compensation node and the cascode sources are held, so OUT sees no drifting node.
 XMSP4 ta en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSP5 tb en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMSN3 trima enb vss vss sg13_hv_nmos w=1u l=0.5u
