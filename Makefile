@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/tia.toml
 BENCH ?= convert
 CORNER ?= tt
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all rtl gmid test signoff sim lock clean
+.PHONY: all rtl gmid test signoff sim crossings lock clean layout plots
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER
 rtl: build/rtl/seq.vvp
@@ -13,6 +14,17 @@ rtl: build/rtl/seq.vvp
 build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# OP-AMP LAYOUT
+layout: build/gds/opamp.gds
+
+build/gds/opamp.gds: layout/opamp.py spice/opamp.spice
+	$(PYTHON) layout/opamp.py
+
+plots: doc/opamp_layout.png
+
+doc/opamp_layout.png: build/gds/opamp.gds layout/plot.py
+	$(PYTHON) layout/plot.py
 
 # GM/ID TABLES
 gmid:
@@ -27,6 +39,11 @@ signoff: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CORNER CROSSINGS
+# Run by hand before the corners count as closed. CI runs only signoff/*.toml.
+crossings: all
+	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--gds", default=str(ROOT / "build/gds/opamp.gds"))
+parser.add_argument("--out", default=str(ROOT / "doc/opamp_layout.png"))
+parser.add_argument("--size", type=int, default=900)
+parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
+                    help="part of the cell to show, in um")
+arguments = parser.parse_args()
+
+view = lay.LayoutView()
+view.load_layout(arguments.gds)
+view.load_layer_props(str(LAYERS))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+
+# Fill, markers and device recognition layers only clutter the picture.
+hidden = {"TEXT", "HeatTrans", "Substrate", "ThickGateOx", "Vmim"}
+for layer in view.each_layer():
+    if any(layer.source_name.startswith(name) or layer.name.startswith(name) for name in hidden):
+        layer.visible = False
+
+if arguments.window:
+    view.zoom_box(db.DBox(*arguments.window))
+else:
+    view.zoom_fit()
+view.save_image(arguments.out, arguments.size, arguments.size)
