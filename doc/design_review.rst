@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Each finding below was fixed in the plan before any circuit was drawn. A second review later added two cases on the sequencer (S1 and S2).
 
-The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 3835db5, on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone.
+The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit bd69a8e, with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone on earlier commits.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +23,17 @@ The last column names the bench that covers each finding and its result. Results
      - A follower at OUT = VDD - 0.2 V puts the input pair at 2.8 V common mode on a 3.0 V supply, so the loop gain that is measured belongs to a mode that is never used.
      - blocks a row
      - opamp_loop keeps both inputs at VREF and sets OUT with a DC source in series with the feedback.
-     - opamp_loop at 0.3 V, VDD/2 and VDD - 0.3 V: least margin 71.9 degrees (fast, -40 C) over the three levels
+     - opamp_loop at 0.3 V, VDD/2 and VDD - 0.3 V: least margin 73.5 degrees (fast, -40 C) over the three levels
    * - R3
      - Cf sized at typical gives about 40 degrees at fast and 125 C, and a Cf large enough there makes the wake time 24 to 28 us.
      - blocks a row
-     - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp has a unity-gain frequency of 4.8 MHz at tt, 27 C (opamp_loop), and its output stage carries about 49 uA at tt with zero input (operating point of the trimrange deck).
-     - tia_loop at fast, 125 C and wake at slow, -40 C: 62.0 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 23.5 us at slow, -40 C
+     - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp has a unity-gain frequency of 4.9 MHz at tt, 27 C (opamp_loop), and its output stage carries about 49 uA at tt with zero input (operating point of the trimrange deck).
+     - tia_loop at fast, 125 C and wake at slow, -40 C: 62.3 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 23.5 us at slow, -40 C
    * - R4
      - The EN synchroniser takes up to 3 us, so 3 + 3 + 18 counts reach 24 us before any settling margin.
      - degrades margin
      - Bias count 2 and READY count 17. The counts run on the synchronised amp_ok, which adds 2 us that the budget did not show, so wake-up is 23.5 us against the 25 us limit.
-     - wake at every corner: 23.5 us at every corner and temperature, set by READY. OUT settles 9.0 to 16.8 us after EN over the 27 wake runs. The cocotb case with EN on both sides of a clock edge is not built yet.
+     - wake at every corner: 23.5 us at every corner and temperature, set by READY. OUT settles 8.7 to 16.7 us after EN over the 27 wake runs. The cocotb case with EN on both sides of a clock edge is not built yet.
    * - R5
      - The gate on-resistance adds to R. A small NMOS gives 4 to 5 kOhm at fast and 125 C, +1.5 % against the 298 kOhm branch.
      - blocks a row
@@ -48,12 +48,12 @@ The last column names the bench that covers each finding and its result. Results
      - Every one of 20 samples must hold, and a 2.8 sigma sample with a PTAT correction drifts past 2 mV at 125 C.
      - blocks a row
      - Input pair of 240 um2 each, loads in strong inversion, trim read in the 500 kOhm range. Budget 1.82 mV at 2.8 sigma.
-     - trim over 20 samples at every corner and temperature: trimmed offset within 0.50 mV at 27 C and 0.67 mV over every corner and temperature, raw sigma 0.60 mV. The model's 1000-sample yield is not built yet.
+     - trim over 20 samples at every corner and temperature: trimmed offset within 0.50 mV at 27 C and 0.82 mV over every corner and temperature, raw sigma 0.63 mV. The model's 1000-sample yield is not built yet.
    * - R8
      - At fast and 125 C OUT sits at 0.35 V in the 500 kOhm range, and closing the 3.9 MOhm gate pulls it to about 0.30 V.
      - blocks a row
      - The mixed resistor raises that branch to 395 kOhm (OUT 0.40 V). The idle branch is also clamped to VSS while the amplifier is on, so its capacitor is charged before it joins.
-     - range at fast, 125 C with 20 ns steps at the gate edges: least rail distance 0.368 V at fast, 125 C
+     - range at fast, 125 C with 20 ns steps at the gate edges: least rail distance 0.366 V at fast, 125 C
    * - R9
      - With VDDL, CLK and EN up while VDD ramps, the sequencer counts blind and raises READY with the analog part unpowered.
      - risk
@@ -73,4 +73,24 @@ The last column names the bench that covers each finding and its result. Results
      - At 10 nA OUT starts at the rail after wake-up and decays for 21 us.
      - blocks a row
      - Both branches are selected for the first three clocks of AMP, so IN charges without OUT reaching a rail.
-     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 23.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.3 us after EN
+     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 23.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.8 us after EN
+
+Corner crossings
+----------------
+
+Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives (``make crossings``, results in ``crossings/results.rst``). Every row was met at every crossing. One case came close enough to change the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At sf, 3.6 V, 125 C with wcs passives, the leaking output PMOS floats OUT to 3.58 V in power-down. With the first cut of the op-amp, the closing gate lifted IN to 0.62 V at wake-up, OUT sat at VSS for about 9 us, and at 10 nA it settled only 0.20 us before READY rose.
+     - degrades margin
+     - The op-amp change that met the PSRR row (third attempt in ``doc/failures.rst``) parks the mirror gate at VSS in power-down, so the output gates start high on enable and OUT heads toward VSS at once.
+     - make crossings on commit bd69a8e, with the extracted op-amp: OUT settles 7.9 us before READY at that crossing and at least 6.1 us before it over all 42 wake runs (sf, 3.6 V, 125 C, typical passives, 10 nA). The 0.20 us figure came from an earlier make crossings run on the first cut, whose results file was replaced.

@@ -95,4 +95,4 @@ PSRR attempt 3: mirror gate parked at VSS in power-down
 -------------------------------------------------------
 
 - Change: as attempt 2, with the power-down switch on mir moved from VDD to VSS (XMSN5). The mirror then starts at full current on enable and pulls gp up, and OUT heads toward VSS, where it has to go anyway. The drains of the mirror are still held at VDD in power-down, so no current flows.
-- Figures: PSRR 45.1 dB at slow and 44.0 dB at fast. Every row that was met stays met. The 10 nA wake-up settles 13.4 us after EN at tt, 125 C, against 26.6 us in attempt 2. The worst trimmed offset moved from 0.67 mV to 0.87 mV (fast, 125 C, limit 2 mV), and the raw sigma from 0.60 mV to 0.58 mV. These figures come from a whole signoff run of the schematic in a scratch copy; the results table names the run that now stands.
+- Figures: PSRR 45.1 dB at slow and 44.0 dB at fast. Every row that was met stays met. The 10 nA wake-up settles 13.4 us after EN at tt, 125 C, against 26.6 us in attempt 2. The worst trimmed offset moved from 0.67 mV to 0.87 mV (fast, 125 C, limit 2 mV), and the raw sigma from 0.60 mV to 0.58 mV. These figures come from a whole signoff run of the schematic in a scratch copy, which is not kept. With the op-amp extracted from its layout, the row reads 40.8 dB at fast (signoff run, commit bd69a8e), so extraction costs about 3 dB.

@@ -4,6 +4,8 @@ okasense_tia is a current-sense transimpedance channel for the housekeeping ADC 
 
 The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
 
+The op-amp is drawn by `layout/opamp.py`, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
+
 ## Block diagram
 
 ```
@@ -22,7 +24,7 @@ The op-amp is a PMOS-input folded cascode with a floating class-AB output stage.
 | Cell | File | Function |
 |---|---|---|
 | `bias` | spice/bias.spice | Cascode mirrors from IBIAS, currents for the op-amp and trim DAC, parked in power-down |
-| `opamp` | spice/opamp.spice | PMOS-input folded cascode, floating class-AB control, output pair as tri-state switch, cascode Miller compensation |
+| `opamp` | spice/opamp.spice | PMOS-input folded cascode, floating class-AB control, output pair as tri-state switch, cascode Miller compensation into the NMOS folding node; drawn by layout/opamp.py |
 | `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side |
 | `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh), MIM feedback capacitors, gates on the IN side, idle-branch clamps |
 | `lshift` | spice/lshift.spice | 1.2 V to VDD shifter, output low while VDDL is missing |
@@ -52,39 +54,67 @@ Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` gener
 
 Current flowing out of IN is positive.
 
+## Op-amp layout
+
+![Op-amp layout](doc/opamp_layout.png)
+
+The op-amp cell is 198.5 µm by 193.8 µm. `make layout` writes build/gds/opamp.gds from the script, which reads each device's size and nets from spice/opamp.spice, and `make plots` draws the picture above from it. Devices are the kit's PCells, placed in rows, each group in its own guard ring:
+
+- The input pair is 12 two-finger units a side in ABBA order, with dummies at both ends, in an NWell tied to the tail.
+- The folding sinks are interdigitated around their diode, with both centroids on the diode, and dummies at the ends. The top mirror is in ABBA order with dummies.
+- Every matched device has the same orientation and gate direction.
+- The output PMOS and NMOS sit at the edge beside OUT, each inside a second ring of the other tie.
+- The two Miller capacitors sit side by side, mirrored about the middle of the cell.
+- Every port is labelled on Metal4 at the bottom edge, and OUT on Metal3 at the east edge.
+
+`signoff run signoff/opamp.toml` on commit bd69a8e found no DRC error, matched 41 devices and 14 ports in LVS, and extracted 1237 fF of wiring capacitance. The extracted follower margin into 20 pF is 73.5° at its worst (fast, -40 °C), against 75.1° on the schematic. That run's verdict is SIGNOFF OPEN and not PASS. signoff fails a row of an analog configuration while any cell of its bench has no layout, and the op-amp's bench needs bias and trimdac, which stay schematic. The item `pm_opamp_extracted/schematic` simulates the extracted op-amp with those two from their schematics and is met, and the row stays in `signoff/pending` with a reason that starts with 'tool:'.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` on commit 3835db5 (2026-12-22). They are schematic simulations with estimated wire loads, taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner. Offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF OPEN: every row that has a bench is met except the PSRR stretch row, and the rows of parts not built yet are open.
+The extracted column comes from `signoff run signoff/tia.toml` on commit bd69a8e (2026-12-22), with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads. The schematic column comes from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on the same commit. Both were taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF OPEN. Every row that has a bench is met, and the rows of parts not built yet are open.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| transimpedance_500k | 490 to 510 kΩ | 499.99 kΩ | tt |
-| transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | tt |
-| conversion_error_500k | ±0.5 % | +0.081 % | fast |
-| conversion_error_3m9 | ±0.5 % | +0.044 % | fast |
-| wake | ≤ 25 µs | 23.5 µs | every corner, READY-limited |
-| range_settle | ≤ 50 µs | 15.8 µs | slow, 125 °C |
-| range_rail_margin | ≥ 0.3 V | 0.368 V | fast, 125 °C |
-| offset_trimmed_27c | ±1 mV | 0.497 mV | tt, sample 11 |
-| offset_trimmed | ±2 mV | 0.669 mV | fast, 125 °C, sample 17 |
-| offset_sigma_untrimmed (reported) | none | 0.600 mV | tt |
-| trim_span_up | ≥ 9 mV | 10.87 mV | fast, -40 °C |
-| trim_span_down | ≥ 9 mV | 11.59 mV | fast, -40 °C |
-| pm_opamp | ≥ 55° | 71.9° | fast, -40 °C |
-| pm_tia_500k | ≥ 55° | 68.9° | fast, 125 °C |
-| pm_tia_3m9 | ≥ 55° | 62.0° | fast, 125 °C |
-| linearity_500k | ≤ 0.2 % FS | 0.0002 % FS | fast, 125 °C |
-| pd_supply_current | ≤ 200 nA | 28.7 nA | fast, 125 °C |
-| pd_output_leakage | ≤ 10 nA | 3.27 nA | fast, 125 °C |
-| active_supply_current | ≤ 360 µA | 142.5 µA | tt, 3.9 MΩ range at 0.7 µA (127.5 µA in 500 kΩ at 0.25 µA) |
-| startup_powered_down | ≤ 10 nA | 0.89 nA | fast |
-| noise_3m9 (stretch) | ≤ 400 µV rms | 289 µV rms | fast, 27 °C |
-| psrr_100k (stretch) | ≥ 40 dB | 12.0 dB, unmet | fast |
-| model_gain_500k, model_gain_3m9 | ±1 % | not built | |
-| sequencer_bench, sequencer_reset | 0 | not built | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not built | |
+| Row | Limit | Schematic | Extracted op-amp | Worst corner (extracted) |
+|---|---|---|---|---|
+| transimpedance_500k | 490 to 510 kΩ | 499.99 kΩ | 499.99 kΩ | tt |
+| transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | 3900.0 kΩ | tt |
+| conversion_error_500k | ±0.5 % | +0.082 % | +0.082 % | fast |
+| conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | fast |
+| wake | ≤ 25 µs | 23.5 µs | 23.5 µs | every corner, READY-limited |
+| range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | slow, 125 °C |
+| range_rail_margin | ≥ 0.3 V | 0.367 V | 0.366 V | fast, 125 °C |
+| offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | tt, sample 5 |
+| offset_trimmed | ±2 mV | 0.874 mV | -0.817 mV | slow, 125 °C, sample 2 |
+| offset_sigma_untrimmed (reported) | none | 0.580 mV | 0.630 mV | tt |
+| trim_span_up | ≥ 9 mV | 10.87 mV | 10.87 mV | fast, -40 °C |
+| trim_span_down | ≥ 9 mV | 11.59 mV | 11.59 mV | fast, -40 °C |
+| pm_opamp | ≥ 55° | 75.1° | 73.5° | fast, -40 °C |
+| pm_tia_500k | ≥ 55° | 68.7° | 68.4° | fast, 125 °C |
+| pm_tia_3m9 | ≥ 55° | 61.9° | 62.3° | fast, 125 °C |
+| linearity_500k | ≤ 0.2 % FS | 0.0001 % FS | 0.0001 % FS | fast, 125 °C |
+| pd_supply_current | ≤ 200 nA | 29.5 nA | 28.3 nA | fast, 125 °C |
+| pd_output_leakage | ≤ 10 nA | 3.27 nA | 2.90 nA | fast, 125 °C |
+| active_supply_current | ≤ 360 µA | 142.5 µA | 142.4 µA | tt, 3.9 MΩ range at 0.7 µA |
+| startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | fast |
+| noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | fast, 27 °C |
+| psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | fast |
+| model_gain_500k, model_gain_3m9 | ±1 % | not built | not built | |
+| sequencer_bench, sequencer_reset | 0 | not built | not built | |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not built | not built | |
+
+The raw offset sigma rose from 0.58 mV to 0.63 mV with the op-amp extracted. Over the 27 wake runs OUT settles within 16.7 µs of EN, and READY rises at 23.5 µs. The PSRR row was met on the third of three recorded attempts on the op-amp, which moved both Miller capacitors to the NMOS folding node (`doc/failures.rst`). With the op-amp extracted it keeps 0.8 dB of margin.
 
 Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 23.5 µs at every corner. READY falls 4.0 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
+
+### Corner crossings
+
+Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit bd69a8e, with the op-amp extracted. Every row was met at every crossing. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 6.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
+
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Trim DAC reference diode drawn at half the unit length, so every unit carries half its current | tests/faults/trimdac_short_reference.patch | trim_span_up in signoff/tia.toml |
+| Guard-ring contacts of the op-amp layout at half their pitch | tests/faults/layout_ring_contact_pitch.patch | drc in signoff/opamp.toml |
 
 ## Running it
 
@@ -94,7 +124,8 @@ The project needs these tools on the machine:
 - ngspice 45 with d_cosim and its Icarus library (`ivlng`).
 - Icarus Verilog.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with the packages in `requirements.txt`.
+- KLayout, Magic and Netgen, which signoff runs for DRC, LVS and extraction.
+- Python 3 with the packages in `requirements.txt`, among them gdstk and the klayout module for the layout script.
 
 Set up and run the whole sign-off, then the tests:
 
@@ -103,11 +134,11 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make signoff` compiles the sequencer for d_cosim and runs `signoff run signoff/tia.toml`, which takes about 7 minutes on 8 cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner. `.ci/run` installs what it uses and runs the tests and the whole sign-off.
+`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took CI_MINUTES on 8 cores.
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. Each feeds the channel from an hv NMOS sense mirror with 10 pF at IN, loads OUT with 20 pF, drives pins through 1 kΩ, and divides gains by the current measured at IN. Benches with logic run `rtl/seq.sv` in Icarus through d_cosim, and each sequencer output reaches its level shifter through an sg13g2_buf_1 simulated as transistors. The others hold the enables static from VDDL through the level shifters.
+The benches are plain ngspice decks in `benches/`. Supplies, references, trim pins and the host clock come from includes in `benches/lib`, so a deck shows only its stimulus, its load and its measurement. Each feeds the channel from an hv NMOS sense mirror with 10 pF at IN, loads OUT with 20 pF, drives pins through 1 kΩ, and divides gains by the current measured at IN. Benches with logic run `rtl/seq.sv` in Icarus through d_cosim, and each sequencer output reaches its level shifter through an sg13g2_buf_1 simulated as transistors. The others hold the enables static from VDDL through the level shifters.
 
 | Bench | Measures |
 |---|---|
