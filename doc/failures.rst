@@ -42,7 +42,7 @@ Raw offset twice the plan's sigma
 
 - Seen in the first whole signoff run (commit df428f9): the offset sigma before trim was 1.32 mV over 20 samples at tt, against the 0.8 mV that the offset budget assumes. The trimmed rows still passed, with 1.39 mV of the 2 mV limit used at fast, 125 C.
 - Cause: the NMOS folding sinks were 36 um2 each at gm/ID 7.9, which puts about 1.5 mV of input-referred sigma on them alone (A_VT of 7 mV um).
-- Fix: sinks of 324 um2 (6 um by 6 um units, same W/L) and a top mirror of 128 um2. The sigma is now 0.60 mV at tt (``signoff sim signoff/tia.toml trim --corner tt``), and the follower margin fell from 79.6 to 71.9 degrees at its worst corner.
+- Fix: sinks of 324 um2 (6 um by 6 um units, same W/L) and a top mirror of 128 um2, which has since grown to 512 um2 for the PSRR change below. The sigma is now 0.60 mV at tt (``signoff sim signoff/tia.toml trim --corner tt``), and the follower margin fell from 79.6 to 71.9 degrees at its worst corner.
 
 Output leakage from the compensation capacitors
 -----------------------------------------------
