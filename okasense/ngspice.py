@@ -1,6 +1,9 @@
 import os
 import pathlib
+import re
 import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 class SimulationError(Exception):
@@ -47,3 +50,21 @@ def figures(text):
         except ValueError:
             continue
     return values
+
+
+def command_deck(template, header, netlist, temperature=None):
+    """A bench deck with signoff's header and cells in place of the project's paths.
+
+    The header's .temp line is rewritten when a temperature is given, and the
+    template's .include lines are made absolute, so the deck runs in any folder.
+    """
+    title, _, body = pathlib.Path(template).read_text().partition("\n")
+    header_text = pathlib.Path(header).read_text()
+    if temperature is not None:
+        header_text = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", header_text)
+        if f".temp {temperature:g}" not in header_text:
+            raise SimulationError(f"{header} has no .temp line to set")
+
+    includes = "\n".join(f".include {ROOT / path}" for path in re.findall(r"(?m)^\.include (\S+)", body))
+    body = re.sub(r"(?m)^\.include .*\n", "", body)
+    return f"{title}\n{header_text}\n.include {netlist}\n{includes}\n{body}"

@@ -1,7 +1,14 @@
 import math
 
+MIDDLE_CODE = 16
+TRIM_TEMPERATURE = 27.0
 
-def pick_code(offset_mv, code_step_mv, middle=16, lowest=0, highest=31):
+# Offset change per code step that the production trim assumes: the model's
+# code_step_mv at tt, 27 C (benches/model/amplifier.sp), which trimrange matches.
+NOMINAL_CODE_STEP_MV = 0.906
+
+
+def pick_code(offset_mv, code_step_mv, middle=MIDDLE_CODE, lowest=0, highest=31):
     """Trim code that cancels the offset read at the middle code.
 
     code_step_mv is the signed change of the read offset for one code step

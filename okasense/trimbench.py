@@ -1,29 +1,16 @@
 import os
 import pathlib
-import re
 import sys
 
 from okasense import ngspice, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim.sp"
-MIDDLE_CODE = 16
-TRIM_TEMPERATURE = 27.0
-
-# Offset change per code step at the trim temperature (code_step_mv of trimrange at tt, 27 C).
-NOMINAL_CODE_STEP_MV = 0.906
 
 
 def deck_text(header, netlist, code, temperature):
-    title, _, body = TEMPLATE.read_text().partition("\n")
-    header_text = re.sub(r"(?m)^\.temp .*$", f".temp {temperature:g}", pathlib.Path(header).read_text())
-    if f".temp {temperature:g}" not in header_text:
-        raise ngspice.SimulationError(f"{header} has no .temp line to set")
-
-    includes = "\n".join(f".include {ROOT / path}" for path in re.findall(r"(?m)^\.include (\S+)", body))
-    body = re.sub(r"(?m)^\.include .*\n", "", body)
-    return f"{title}\n{header_text}\n.include {netlist}\n{includes}\n{body}".replace(
-        ".param code=16", f".param code={code}")
+    text = ngspice.command_deck(TEMPLATE, header, netlist, temperature)
+    return text.replace(".param code=16", f".param code={code}")
 
 
 def read_offset(folder, name, header, netlist, code, temperature):
@@ -42,10 +29,10 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     ngspice.write_spiceinit(folder)
 
-    raw_mv = read_offset(folder, "trim_read", header, netlist, MIDDLE_CODE, TRIM_TEMPERATURE)
-    code = trim.pick_code(raw_mv, NOMINAL_CODE_STEP_MV, middle=MIDDLE_CODE)
+    raw_mv = read_offset(folder, "trim_read", header, netlist, trim.MIDDLE_CODE, trim.TRIM_TEMPERATURE)
+    code = trim.pick_code(raw_mv, trim.NOMINAL_CODE_STEP_MV, middle=trim.MIDDLE_CODE)
     trimmed_mv = read_offset(folder, "trim_check", header, netlist, code, temperature)
-    at_run_mv = read_offset(folder, "raw_check", header, netlist, MIDDLE_CODE, temperature)
+    at_run_mv = read_offset(folder, "raw_check", header, netlist, trim.MIDDLE_CODE, temperature)
 
     print(f"raw_offset_mv = {at_run_mv:.6g}")
     print(f"trim_code = {code}")

@@ -17,7 +17,9 @@ module seq (
     localparam int BIAS_COUNT   = 2;
     localparam int WAKE_COUNT   = 3;
     localparam int MAKE_COUNT   = 4;
-    localparam int SETTLE_COUNT = 17;
+    // OUT settles by 17.4 us after EN at the slowest crossing (sf, 3.6 V, 125 C, 10 nA).
+    // 14 counts raise READY at 20.5 us, three clocks later.
+    localparam int SETTLE_COUNT = 14;
 
     // OFF is the all-zero code, so any subset of a one-hot code is a legal state
     typedef enum logic [3:0] {

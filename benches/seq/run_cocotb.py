@@ -1,0 +1,20 @@
+import pathlib
+import sys
+
+from cocotb_tools.runner import get_runner
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+
+
+def main(folder):
+    folder = pathlib.Path(folder).resolve()
+    build = folder / "sim_build"
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "seq.sv"], hdl_toplevel="seq", build_dir=build,
+                 timescale=("1ns", "1ps"), always=True)
+    runner.test(test_module="seq_tests", hdl_toplevel="seq", build_dir=build, test_dir=folder,
+                results_xml=str(folder / "results.xml"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
