@@ -4,7 +4,7 @@ BENCH ?= convert
 CORNER ?= tt
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all rtl gmid test signoff sim crossings lock clean layout plots
+.PHONY: all rtl gmid test signoff sim crossings trim-yield lock clean layout plots
 
 all: rtl layout
 
@@ -21,7 +21,10 @@ layout: build/gds/opamp.gds
 build/gds/opamp.gds: layout/opamp.py spice/opamp.spice
 	$(PYTHON) layout/opamp.py
 
+# DATASHEET PLOTS
+# The curves read the last signoff run of the channel.
 plots: doc/opamp_layout.png
+	$(PYTHON) doc/plots.py --run build/signoff/tia --out doc
 
 doc/opamp_layout.png: build/gds/opamp.gds layout/plot.py
 	$(PYTHON) layout/plot.py
@@ -44,6 +47,11 @@ sim: all
 # Run by hand before the corners count as closed. CI runs only signoff/*.toml.
 crossings: all
 	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT)
+
+# TRIM YIELD
+# The model over 1000 samples, beside the trim bench's own samples, from the last signoff run.
+trim-yield:
+	$(PYTHON) tools/trim_yield.py --run build/signoff/tia
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

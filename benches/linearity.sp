@@ -10,6 +10,13 @@ linearity: 500 kOhm range, OUT from 0.2 V to VDD - 0.2 V
 xsel_lo sel_lo high static_pin
 xsel_hi sel_hi 0 static_pin
 
+* 3.9 MOHM RANGE FOR THE SECOND SWEEP
+* Two current sources overdrive the select pins through their 1 kOhm, so the
+* first sweep runs on exactly the netlist above (the sources are open at 0 A).
+.param sweep_3m9=0
+iforce_lo sel_lo 0 {sweep_3m9*vddl/1e3}
+iforce_hi 0 sel_hi {sweep_3m9*vddl/1e3}
+
 * CHANNEL
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
 cadc out 0 20p
@@ -28,5 +35,9 @@ set wr_vecnames
 save v(out) i(vsense)
 dc iref 0 10u 25n
 wrdata linearity.txt i(vsense) v(out)
+alterparam sweep_3m9=1
+reset
+dc iref 0 1.2u 3n
+wrdata linearity_3m9.txt i(vsense) v(out)
 .endc
 .end

@@ -10,6 +10,13 @@ noise: output noise from 1 Hz to 1 MHz, 3.9 MOhm range, zero input
 xsel_lo sel_lo 0 static_pin
 xsel_hi sel_hi high static_pin
 
+* 500 KOHM RANGE FOR THE SECOND SPECTRUM
+* Two current sources overdrive the select pins through their 1 kOhm, so the
+* integrated figure comes from exactly the netlist above (the sources are open at 0 A).
+.param spectrum_500k=0
+iforce_lo 0 sel_lo {spectrum_500k*vddl/1e3}
+iforce_hi sel_hi 0 {spectrum_500k*vddl/1e3}
+
 * CHANNEL
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
 cadc out 0 20p
@@ -29,5 +36,16 @@ noise v(out) iref dec 20 1 1e6
 setplot noise2
 let out_uv_rms = 1e6*onoise_total
 echo "out_uv_rms = $&out_uv_rms"
+
+* OUTPUT NOISE DENSITY IN EACH RANGE
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_3m9.txt onoise_spectrum
+alterparam spectrum_500k=1
+reset
+noise v(out) iref dec 20 1 1e6
+setplot noise3
+wrdata noise_500k.txt onoise_spectrum
 .endc
 .end

@@ -28,7 +28,7 @@ set wr_vecnames
 save v(out) v(range) v(ready)
 * 20 ns steps everywhere, so the gate edges are resolved
 tran 20n 160u 0 20n
-wrdata range.txt v(out)
+wrdata range.txt v(out) v(ready)
 * READY must fall as soon as the host changes RANGE, not when the state machine follows
 meas tran ready_fall_up trig v(range) val=0.6 rise=1 targ v(ready) val=0.6 fall=1
 meas tran ready_fall_down trig v(range) val=0.6 fall=1 targ v(ready) val=0.6 fall=2

@@ -244,3 +244,21 @@ def trimmed_offset(parameters, nominal_step_mv, reading_error=0.0):
     reading_mv = 1e3 * (channel_offset(parameters, parameters.offset_27c) + reading_error)
     code = trim.pick_code(reading_mv, nominal_step_mv)
     return channel_offset(parameters) + (code - trim.MIDDLE_CODE) * parameters.code_step, code
+
+
+# PRODUCTION TRIM OVER SAMPLES
+def drift_law(offset_27c, offset_at):
+    """Gain and shift of the raw offset at a temperature against the same samples' 27 C offset (least squares)."""
+    gain, shift = numpy.polyfit(numpy.asarray(offset_27c, dtype=float), numpy.asarray(offset_at, dtype=float), 1)
+    return float(gain), float(shift)
+
+
+def trim_samples(offset_27c, reading, gain, shift, code_step_mv, nominal_step_mv):
+    """Trimmed offsets (mV) of samples whose raw 27 C offsets and trim readings are given in mV.
+
+    At the run temperature the raw offset is gain x offset_27c + shift, and each code
+    away from the middle moves it by the code step of that temperature.
+    """
+    codes = numpy.array([trim.pick_code(value, nominal_step_mv) for value in reading])
+    raw = gain * numpy.asarray(offset_27c, dtype=float) + shift
+    return raw + (codes - trim.MIDDLE_CODE) * code_step_mv, codes

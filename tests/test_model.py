@@ -158,3 +158,17 @@ def test_bad_file_fails(name):
 def test_bad_value_fails(parameters, change):
     with pytest.raises(model.ParameterError):
         model.check(dataclasses.replace(parameters, **change))
+
+
+# PRODUCTION TRIM OVER SAMPLES
+def test_drift_law_recovers_line():
+    offset_27c = numpy.array([-2.0, -0.5, 0.0, 1.0, 3.0])
+    assert model.drift_law(offset_27c, 1.3 * offset_27c - 0.2) == pytest.approx((1.3, -0.2), rel=1e-9)
+
+
+def test_trim_samples():
+    # readings of 2 mV and -2 mV at 1 mV per code pick codes 14 and 18
+    trimmed, codes = model.trim_samples([2.0, -2.0], [2.0, -2.0], gain=1.5, shift=0.1, code_step_mv=1.2,
+                                        nominal_step_mv=1.0)
+    assert list(codes) == [14, 18]
+    assert trimmed == pytest.approx([3.1 - 2.4, -2.9 + 2.4], rel=1e-9)

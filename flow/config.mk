@@ -1,0 +1,44 @@
+export DESIGN_NAME = seq
+export PLATFORM    = ihp-sg13g2
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+# run.sh copies the RTL into the work folder
+export VERILOG_FILES      = $(WORK_HOME)/seq.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN
+# The power ring needs a core of at least 100 um with 20 um of die around it,
+# so the block is far larger than its cells. The core starts on a site in x
+# and on a row in y, which the floorplan would otherwise enforce by moving it,
+# and is 210 sites wide and 27 rows high.
+export DIE_AREA      = 0 0 141.12 147.42
+export CORE_AREA     = 20.16 22.68 120.96 124.74
+
+# TRACKS AND GLOBAL ROUTE
+# Run-time copies of the platform's scripts, written by run.sh. The stock
+# tracks miss the cell grid, which makes routing about twice as slow.
+export MAKE_TRACKS   = $(WORK_HOME)/make_tracks.tcl
+export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
+
+# CLOCK TREE
+# Liberty limits every net to a fanout of 8, the clock tree included
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# REPAIR
+# Hold is repaired 0.1 ns beyond zero, for the step from estimated to routed
+# parasitics
+export HOLD_SLACK_MARGIN = 0.1
+
+# FILL
+# Decap cells break Metal1 spacing, so rows are filled with fill cells alone
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export OR_SEED = 1
