@@ -96,3 +96,10 @@ PSRR attempt 3: mirror gate parked at VSS in power-down
 
 - Change: as attempt 2, with the power-down switch on mir moved from VDD to VSS (XMSN5). The mirror then starts at full current on enable and pulls gp up, and OUT heads toward VSS, where it has to go anyway. The drains of the mirror are still held at VDD in power-down, so no current flows.
 - Figures: PSRR 45.1 dB at slow and 44.0 dB at fast. Every row that was met stays met. The 10 nA wake-up settles 13.4 us after EN at tt, 125 C, against 26.6 us in attempt 2. The worst trimmed offset moved from 0.67 mV to 0.87 mV (fast, 125 C, limit 2 mV), and the raw sigma from 0.60 mV to 0.58 mV. These figures come from a whole signoff run of the schematic in a scratch copy, which is not kept. With the op-amp extracted from its layout, the row reads 40.8 dB at fast (signoff run, commit bd69a8e), so extraction costs about 3 dB.
+
+Model's gate resistance took in the bank's leakage at 125 C
+-----------------------------------------------------------
+
+- Seen in the model bench at fast, 125 C: the model's 3.9 MOhm transimpedance read 0.086 % above the transistor channel's, and its gate on-resistance came out at 4.0 kOhm where the convert bench measures 1.9 kOhm.
+- Cause: the bank deck took the branch resistance as 1 V over the current into IN. At fast, 125 C the bank's junctions draw about 0.7 nA from IN, 0.2 % of the 325 nA branch current, and that went into the gate's share. The channel's gain is a difference of two readings, so it does not see a constant leakage.
+- Fix: the bank deck reads the current at 1 V and at 0 V across the branch and takes the resistance from the difference. The leakage at 0 V is kept as a parameter of its own, for the offset. The model now agrees with the transistors within 0.002 % in both ranges at fast.

@@ -28,29 +28,38 @@ xrephi rephi_a rephi_b 0 fbank_r3m9
 
 .control
 set num_threads=1
+
+* 500 KOHM RANGE
+* The branch resistance is taken between 1 V and 0 V across, so the bank's own
+* leakage into IN, which grows to nanoamps at 125 C, does not count as conductance.
 op
 let r_500k_ohm = 1/i(vreplo_b)
 let r_3m9_ohm = 1/i(vrephi_b)
-let branch_500k_ohm = 1/i(vin)
 echo "r_500k_ohm = $&r_500k_ohm"
 echo "r_3m9_ohm = $&r_3m9_ohm"
+let across = i(vin)
+set across = "$&across"
+alter vout dc=0.2
+op
+let leakage_a = -i(vin)
+let branch_500k_ohm = 1/($across - i(vin))
 echo "branch_500k_ohm = $&branch_500k_ohm"
+echo "leakage_a = $&leakage_a"
 
 * The capacitor is read well above each branch's own pole, where it carries most of the current.
 ac lin 1 1meg 1meg
 let cf_500k_f = imag(i(vin))/(2*pi*1e6)
 echo "cf_500k_f = $&cf_500k_f"
 
-* LEAKAGE INTO THE BANK, ZERO VOLTS ACROSS
-alter vout dc=0.2
-op
-let leakage_a = -i(vin)
-echo "leakage_a = $&leakage_a"
-
+* 3.9 MOHM RANGE
 alterparam range_hi=1
 reset
 op
-let branch_3m9_ohm = 1/i(vin)
+let across = i(vin)
+set across = "$&across"
+alter vout dc=0.2
+op
+let branch_3m9_ohm = 1/($across - i(vin))
 echo "branch_3m9_ohm = $&branch_3m9_ohm"
 ac lin 1 1meg 1meg
 let cf_3m9_f = imag(i(vin))/(2*pi*1e6)
