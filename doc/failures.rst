@@ -101,5 +101,5 @@ Model's gate resistance took in the bank's leakage at 125 C
 -----------------------------------------------------------
 
 - Seen in the model bench at fast, 125 C: the model's 3.9 MOhm transimpedance read 0.086 % above the transistor channel's, and its gate on-resistance came out at 4.0 kOhm where the convert bench measures 1.9 kOhm.
-- Cause: the bank deck took the branch resistance as 1 V over the current into IN. At fast, 125 C the bank's junctions draw about 0.7 nA from IN, 0.2 % of the 325 nA branch current, and that went into the gate's share. The channel's gain is a difference of two readings, so it does not see a constant leakage.
+- Cause: the bank deck took the branch resistance as 1 V over the current into IN. At fast, 125 C the bank's junctions draw about 0.3 nA from IN in that range, 0.09 % of the 325 nA branch current, and that went into the gate's share. The channel's gain is a difference of two readings, so it does not see a constant leakage.
 - Fix: the bank deck reads the current at 1 V and at 0 V across the branch and takes the resistance from the difference. The leakage at 0 V is kept as a parameter of its own, for the offset. The model now agrees with the transistors within 0.002 % in both ranges at fast.
