@@ -3,7 +3,7 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Each finding below was fixed in the plan before any circuit was drawn. A second review later added two cases on the sequencer (S1 and S2).
 
-The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit bd69a8e, with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone on earlier commits.
+The last column names the bench that covers each finding and its result. Results are from ``signoff run signoff/tia.toml`` on commit 526c7ca, with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads, except the R10 timings, which are from ``signoff sim signoff/tia.toml trim --corner tt`` and from the trim command alone on earlier commits.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ The last column names the bench that covers each finding and its result. Results
      - Cf sized at typical gives about 40 degrees at fast and 125 C, and a Cf large enough there makes the wake time 24 to 28 us.
      - blocks a row
      - Cf_hi is 0.55 pF, set for R Cf of 2.9 us at slow and -40 C. The op-amp has a unity-gain frequency of 4.9 MHz at tt, 27 C (opamp_loop), and its output stage carries about 49 uA at tt with zero input (operating point of the trimrange deck).
-     - tia_loop at fast, 125 C and wake at slow, -40 C: 62.3 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 23.5 us at slow, -40 C
+     - tia_loop at fast, 125 C and wake at slow, -40 C: 62.3 degrees in the 3.9 MOhm range at fast, 125 C, and wake-up 20.5 us at slow, -40 C
    * - R4
      - The EN synchroniser takes up to 3 us, so 3 + 3 + 18 counts reach 24 us before any settling margin.
      - degrades margin
-     - Bias count 2 and READY count 17. The counts run on the synchronised amp_ok, which adds 2 us that the budget did not show, so wake-up is 23.5 us against the 25 us limit.
-     - wake at every corner: 23.5 us at every corner and temperature, set by READY. OUT settles 8.7 to 16.7 us after EN over the 27 wake runs. The cocotb case with EN on both sides of a clock edge is not built yet.
+     - Bias count 2. The counts run on the synchronised amp_ok, which adds 2 us that the budget did not show. The READY count, first 17, is now 14: OUT settles 17.4 us after EN at the slowest crossing (sf, 3.6 V, 125 C, 10 nA), and 14 counts raise READY three clocks later, at 20.5 us against the 25 us limit.
+     - wake at every corner: 20.5 us at every corner and temperature, set by READY. OUT settles 8.7 to 16.7 us after EN over the 27 wake runs, and by 17.4 us over the 42 wake runs of make crossings on commit 7fb388c. The cocotb bench wakes with EN 1 ns before and 1 ns after a clock edge and checks the exact edge of each output.
    * - R5
      - The gate on-resistance adds to R. A small NMOS gives 4 to 5 kOhm at fast and 125 C, +1.5 % against the 298 kOhm branch.
      - blocks a row
@@ -48,7 +48,7 @@ The last column names the bench that covers each finding and its result. Results
      - Every one of 20 samples must hold, and a 2.8 sigma sample with a PTAT correction drifts past 2 mV at 125 C.
      - blocks a row
      - Input pair of 240 um2 each, loads in strong inversion, trim read in the 500 kOhm range. Budget 1.82 mV at 2.8 sigma.
-     - trim over 20 samples at every corner and temperature: trimmed offset within 0.50 mV at 27 C and 0.82 mV over every corner and temperature, raw sigma 0.63 mV. The model's 1000-sample yield is not built yet.
+     - trim over 20 samples at every corner and temperature: trimmed offset within 0.50 mV at 27 C and 0.82 mV over every corner and temperature, raw sigma 0.63 mV. make trim-yield on the same run: 1000 of 1000 model samples within 1 mV at 27 C and within 2 mV everywhere, the worst 1.37 mV at fast, 125 C (``doc/trim_yield.rst``)
    * - R8
      - At fast and 125 C OUT sits at 0.35 V in the 500 kOhm range, and closing the 3.9 MOhm gate pulls it to about 0.30 V.
      - blocks a row
@@ -57,8 +57,8 @@ The last column names the bench that covers each finding and its result. Results
    * - R9
      - With VDDL, CLK and EN up while VDD ramps, the sequencer counts blind and raises READY with the analog part unpowered.
      - risk
-     - amp_en returns from the VDD side as amp_ok, and the counts run only while it is high. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 17 us count is still not covered. A VDD-good detector would cover it.
-     - startup, VDD lost and ramped late with EN high: READY stayed low with VDD missing and rose after VDD returned, at every corner (own rows ready_waits_for_vdd and ready_after_vdd)
+     - amp_en returns from the VDD side as amp_ok, and the counts run only while it is high. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 14 us count is still not covered. A VDD-good detector would cover it.
+     - startup, VDD lost and ramped late with EN high: READY stayed low with VDD missing and rose after VDD returned, at every corner (own rows ready_waits_for_vdd and ready_after_vdd). The cocotb bench holds amp_ok low through a whole wake and drops it part-way through AMP and BREAK, and READY stays low, or falls on the third edge after amp_ok drops, in each case.
    * - R10
      - A trim reading as a transient costs a CPU minute, and 360 of them exceed the CI time.
      - risk
@@ -68,12 +68,12 @@ The last column names the bench that covers each finding and its result. Results
      - READY is still high just after RANGE changes, so a host that waits for READY reads the old range.
      - blocks a use
      - READY is gated with the raw RANGE pin equal to the active range, so it falls at once.
-     - range, own row ready_falls_on_range: READY falls 3.7 to 4.0 ns after RANGE changes, in both directions. The cocotb case is not built yet.
+     - range, own row ready_falls_on_range: READY falls 3.6 to 4.1 ns after RANGE changes, in both directions. The cocotb bench changes RANGE 1 ns after a clock edge in both directions and checks that READY is low before the next edge. The planted fault tests/faults/seq_ready_ungated.patch removes the gating and the bench reports failures.
    * - S2
      - At 10 nA OUT starts at the rail after wake-up and decays for 21 us.
      - blocks a row
      - Both branches are selected for the first three clocks of AMP, so IN charges without OUT reaching a rail.
-     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 23.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.8 us after EN
+     - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 20.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.8 us after EN
 
 Corner crossings
 ----------------
@@ -93,4 +93,4 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
      - At sf, 3.6 V, 125 C with wcs passives, the leaking output PMOS floats OUT to 3.58 V in power-down. With the first cut of the op-amp, the closing gate lifted IN to 0.62 V at wake-up, OUT sat at VSS for about 9 us, and at 10 nA it settled only 0.20 us before READY rose.
      - degrades margin
      - The op-amp change that met the PSRR row (third attempt in ``doc/failures.rst``) parks the mirror gate at VSS in power-down, so the output gates start high on enable and OUT heads toward VSS at once.
-     - make crossings on commit bd69a8e, with the extracted op-amp: OUT settles 7.9 us before READY at that crossing and at least 6.1 us before it over all 42 wake runs (sf, 3.6 V, 125 C, typical passives, 10 nA). The 0.20 us figure came from an earlier make crossings run on the first cut, whose results file was replaced.
+     - make crossings on commit 7fb388c, with the extracted op-amp and the 14-count READY: OUT settles 4.9 us before READY at that crossing and at least 3.1 us before it over all 42 wake runs (sf, 3.6 V, 125 C, typical passives, 10 nA). The 0.20 us figure came from an earlier make crossings run on the first cut, whose results file was replaced.

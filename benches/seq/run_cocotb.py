@@ -13,7 +13,7 @@ def main(folder):
     runner.build(sources=[ROOT / "rtl" / "seq.sv"], hdl_toplevel="seq", build_dir=build,
                  timescale=("1ns", "1ps"), always=True)
     runner.test(test_module="seq_tests", hdl_toplevel="seq", build_dir=build, test_dir=folder,
-                results_xml=str(folder / "results.xml"))
+                results_xml=str(folder / "results.xml"), seed=1)
 
 
 if __name__ == "__main__":

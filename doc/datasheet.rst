@@ -1,0 +1,459 @@
+okasense_tia current-sense channel
+==================================
+
+okasense_tia converts a regulator's mirrored sense current into a voltage for the housekeeping ADC of a PMIC. It is a hard macro on IHP SG13G2. An op-amp holds IN at VREF (0.2 V) and returns the current through one of two feedback resistors, so OUT = VREF + I·R with R = 500 kΩ or 3.9 MΩ. The op-amp is a PMOS-input folded cascode whose class-AB output pair is also the tri-state switch, so nothing sits in series with OUT and the output floats in power-down. Several channels can then share one ADC input. A sequencer on the 1.2 V supply wakes the bias and then the amplifier, changes range make-before-break, and raises READY once OUT has settled.
+
+The analog part runs on sg13_hv devices from VDD (3.0 V to 3.6 V), the sequencer on sg13g2_stdcell from VDDL (1.08 V to 1.32 V), over -40 °C to 125 °C.
+
+Block diagram
+-------------
+
+::
+
+    IBIAS 10 uA --> bias --+--> opamp (tail, folding sinks, cascodes, class-AB control)
+                           +--> trimdac --> opamp folding nodes
+    TRIM[4:0] -------------> trimdac
+                    +-- R 500k || Cf_lo -- gate_lo --+
+           OUT <----+                                +---- IN <-- sense current
+                    +-- R 3.9M || Cf_hi -- gate_hi --+
+    VREF 0.2 V --> opamp(+)      IN --> opamp(-)      opamp output pair --> OUT
+    CLK RST_N EN RANGE --> sequencer (VDDL) --> level shifters --> bias_en amp_en sel_lo sel_hi
+    amp_en --> down-shifter --> sequencer (amp_ok)              sequencer --> READY
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 50
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - VDD
+     - 3.3 V
+     - supply
+     - analog supply
+   * - VDDL
+     - 1.2 V
+     - supply
+     - sequencer and level-shifter inputs
+   * - VSS
+     -
+     - ground
+     - common ground
+   * - IN
+     - VDD
+     - analog in
+     - sense current, held at VREF; current out of IN is positive
+   * - OUT
+     - VDD
+     - analog out
+     - VREF + I·R, high impedance in power-down
+   * - VREF
+     - VDD
+     - analog in
+     - 0.2 V reference, op-amp gate only
+   * - IBIAS
+     - VDD
+     - analog in
+     - 10 µA reference current, sunk into an NMOS diode
+   * - TRIM[4:0]
+     - VDD
+     - static in
+     - offset trim code, 16 is the middle code, a higher code raises OUT
+   * - CLK
+     - VDDL
+     - in
+     - 1 MHz clock
+   * - RST_N
+     - VDDL
+     - in
+     - asynchronous reset, active low
+   * - EN
+     - VDDL
+     - in
+     - channel enable, low is power-down
+   * - RANGE
+     - VDDL
+     - in
+     - 0 selects 500 kΩ, 1 selects 3.9 MΩ
+   * - READY
+     - VDDL
+     - out
+     - high when OUT has settled, low at once when RANGE changes
+
+Operating conditions
+--------------------
+
+=======================  ======  ======  ======  ======
+Parameter                Min     Typ     Max     Unit
+=======================  ======  ======  ======  ======
+VDD                      3.0     3.3     3.6     V
+VDDL                     1.08    1.2     1.32    V
+Temperature              -40     27      125     °C
+CLK                              1               MHz
+IBIAS                            10              µA
+VREF                             0.2             V
+OUT load                         20              pF
+Capacitance at IN                10              pF
+=======================  ======  ======  ======  ======
+
+EN should rise only once VDD is within its range. The channel has no VDD-good detector of its own (see Not run).
+
+Characteristics
+---------------
+
+The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c7ca, with the op-amp extracted from its layout and every other block on the schematic with estimated wire loads. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 9 9 9 7 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Transimpedance, 500 kΩ range
+     - 1 µA and 4 µA
+     - 395.5
+     - 499.99
+     - 616.7
+     - kΩ
+     - extracted
+   * - Transimpedance, 3.9 MΩ range
+     - 0.1 µA and 0.5 µA
+     - 3080
+     - 3900.0
+     - 4816
+     - kΩ
+     - extracted
+   * - Gain error against the corner's own branch resistor, 500 kΩ
+     -
+     - +0.038
+     - +0.054
+     - +0.082
+     - %
+     - extracted
+   * - Gain error against the corner's own branch resistor, 3.9 MΩ
+     -
+     - +0.028
+     - +0.040
+     - +0.044
+     - %
+     - extracted
+   * - Nonlinearity, 500 kΩ
+     - OUT 0.2 V to VDD - 0.2 V
+     -
+     - 0.0001
+     - 0.0002
+     - % FS
+     - extracted
+   * - Nonlinearity, 3.9 MΩ
+     - OUT 0.2 V to VDD - 0.2 V
+     -
+     - 0.0001
+     - 0.0012
+     - % FS
+     - extracted
+   * - IN shift from VREF
+     - up to 4 µA and 0.5 µA
+     - 0.37
+     - 0.45
+     - 0.58
+     - mV
+     - extracted
+   * - Wake-up, EN to READY with OUT within 1 %
+     - 3.9 MΩ, 10 nA to 0.5 µA
+     - 20.5
+     - 20.5
+     - 20.5
+     - µs
+     - extracted
+   * - OUT within 1 % after EN
+     - 3.9 MΩ, 10 nA to 0.5 µA
+     - 8.7
+     - 14.3
+     - 16.7
+     - µs
+     - extracted
+   * - Range change, OUT within 1 %
+     - 0.5 µA, either direction
+     - 12.0
+     - 13.6
+     - 15.7
+     - µs
+     - extracted
+   * - OUT distance from a rail during a range change
+     - 0.5 µA
+     - 0.366
+     - 0.410
+     -
+     - V
+     - extracted
+   * - READY fall after RANGE
+     -
+     - 3.6
+     - 3.7
+     - 4.1
+     - ns
+     - extracted
+   * - Phase margin, 500 kΩ loop
+     - 10 pF at IN
+     - 68.4
+     - 77.0
+     - 82.2
+     - °
+     - extracted
+   * - Phase margin, 3.9 MΩ loop
+     - 10 pF at IN
+     - 62.3
+     - 75.1
+     - 83.5
+     - °
+     - extracted
+   * - Op-amp follower phase margin
+     - 20 pF, OUT 0.3 V to VDD - 0.3 V
+     - 73.5
+     - 76.9
+     - 80.2
+     - °
+     - extracted
+   * - Op-amp unity-gain frequency
+     - follower, OUT at VDD/2
+     - 3.5
+     - 4.9
+     - 6.6
+     - MHz
+     - extracted
+   * - Op-amp open-loop gain
+     - OUT 0.3 V to VDD - 0.3 V
+     - 95.3
+     - 108.2
+     - 111.7
+     - dB
+     - extracted
+   * - Offset before trim, sigma
+     - code 16, 20 samples
+     -
+     - 0.63
+     -
+     - mV
+     - extracted
+   * - Offset after production trim
+     - 27 °C, tt, 20 samples
+     - -0.50
+     -
+     - +0.47
+     - mV
+     - extracted
+   * - Offset after production trim
+     - every corner and temperature, 20 samples
+     - -0.82
+     -
+     - +0.69
+     - mV
+     - extracted
+   * - Trim step
+     - per code, input-referred
+     - 0.725
+     - 0.906
+     - 1.200
+     - mV
+     - extracted
+   * - Trim range from code 16
+     - up / down
+     - 10.9 / 11.6
+     - 13.6 / 14.5
+     -
+     - mV
+     - extracted
+   * - Output noise, 3.9 MΩ
+     - 1 Hz to 1 MHz, zero input, 27 °C
+     - 244
+     - 266
+     - 293
+     - µV rms
+     - extracted
+   * - Output noise, 500 kΩ
+     - 1 Hz to 1 MHz, zero input
+     - 94
+     - 123
+     - 168
+     - µV rms
+     - model
+   * - VDD rejection at 100 kHz
+     - 3.9 MΩ / 500 kΩ
+     - 40.8 / 46.2
+     - 41.1 / 47.0
+     -
+     - dB
+     - extracted
+   * - VDD current, awake
+     - 3.3 V, 27 °C, 3.9 MΩ at 0.7 µA
+     -
+     - 142.4
+     -
+     - µA
+     - extracted
+   * - VDD current, power-down
+     - 125 °C
+     -
+     - 8.6
+     - 28.3
+     - nA
+     - extracted
+   * - OUT leakage, power-down
+     - 125 °C, OUT from 0 V to VDD
+     -
+     - 1.1
+     - 2.9
+     - nA
+     - extracted
+   * - OUT leakage during a supply ramp in reset
+     -
+     -
+     - 0.13
+     - 0.88
+     - nA
+     - extracted
+
+The wake-up time is set by READY at every corner. OUT settles at least 3.7 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``crossings/results.rst``. The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+
+Sequencer timing
+----------------
+
+The counts are clocks of CLK. EN and RANGE pass a two-flop synchroniser, and amp_ok, which is amp_en returned from the VDD side, passes another.
+
+==========================================  ======================  ======
+Step                                        Leaves when             Clocks
+==========================================  ======================  ======
+OFF                                         EN seen high            2 to 3
+BIAS, bias on                               count                   2
+AMP, both gates closed                      count                   3
+AMP, selected gate, READY low               amp_ok high for count   14
+MAKE, both gates, READY low                 count                   4
+BREAK, new gate, READY low                  amp_ok high for count   14
+==========================================  ======================  ======
+
+READY rises on the 21st rising edge after EN is first sampled, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA. EN low returns every output to low at the next clock edge, and RST_N does so at once.
+
+The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 526c7ca it placed 107 cells (24 flip-flops) in a 141.12 µm by 147.42 µm block, whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
+
+Curves
+------
+
+Every curve is drawn by ``make plots`` (``doc/plots.py``) from the waveform files of the signoff run on commit 526c7ca, with the op-amp extracted.
+
+.. image:: transfer.png
+
+.. image:: linearity.png
+
+The wake-up below is the run with the latest output settling among the 27 wake runs that tie on READY.
+
+.. image:: wake.png
+
+.. image:: range.png
+
+.. image:: loop.png
+
+.. image:: offset.png
+
+.. image:: noise.png
+
+Model against transistors
+-------------------------
+
+The model (okasense/model.py) takes the branch resistors and gate resistances, the feedback capacitors, the op-amp's open-loop gain, unity-gain frequency, trim step and input noise from block runs at each corner, then predicts the channel. The model bench compares its transimpedance with short DC runs of the transistor channel in each range, which the model_gain rows hold within 1 %. The other figures are our own and have no row. The table gives model and transistors side by side, both from the signoff run on commit 526c7ca, at each corner's own temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt, 27 °C model
+     - tt, 27 °C transistors
+     - slow, -40 °C model
+     - slow, -40 °C transistors
+     - fast, 125 °C model
+     - fast, 125 °C transistors
+   * - Transimpedance error against transistors, 500 kΩ / 3.9 MΩ (%)
+     - -0.0004 / -0.0004
+     -
+     - -0.0004 / -0.0005
+     -
+     - 0.0000 / -0.0018
+     -
+   * - OUT within 1 % after EN, 10 nA (µs)
+     - 11.8
+     - 8.7
+     - 14.6
+     - 11.8
+     - 10.4
+     - 14.1
+   * - OUT within 1 % after EN, 0.25 µA (µs)
+     - 13.2
+     - 14.3
+     - 17.9
+     - 15.7
+     - 14.5
+     - 14.2
+   * - OUT within 1 % after EN, 0.5 µA (µs)
+     - 13.3
+     - 14.6
+     - 18.1
+     - 15.9
+     - 14.6
+     - 14.3
+   * - Wake-up, READY (µs)
+     - 20.5
+     - 20.5
+     - 20.5
+     - 20.5
+     - 20.5
+     - 20.5
+   * - Range change, OUT within 1 %, worse direction (µs)
+     - 12.3
+     - 13.6
+     - 17.0
+     - 14.9
+     - 13.6
+     - 13.3
+   * - Output noise, 3.9 MΩ, 1 Hz to 1 MHz (µV rms)
+     - 240
+     - 266
+     - 188
+     - 244 at 27 °C
+     - 318
+     - 293 at 27 °C
+
+- Transimpedance agrees within 0.002 % in both ranges at every corner.
+- Settling is modelled as a linear loop from amp_en, with OUT starting at VREF. The loop is second order, from a one-pole op-amp around Rf with Cf and the 10 pF at IN. The transistor channel also kicks OUT at enable and injects the gates' charge, which the model leaves out, so the model reads up to 2.2 µs away from the transistors at 0.25 µA and 0.5 µA, and up to 3.8 µs at 10 nA. At 10 nA the kick dominates the transistor figure.
+- Noise is the thermal noise of the branch through the transimpedance and the op-amp's input noise through the noise gain. The transistor figure is about 11 % higher at tt, where both run at 27 °C, and the model leaves out the sense mirror and the gate capacitance at IN.
+
+Offset trim
+-----------
+
+The production trim reads OUT once at zero input, in the 500 kΩ range, at code 16 and 27 °C. It picks the code as 16 minus the reading over the nominal step of 0.906 mV, rounded to the nearest code, and clamps it to 0 to 31. ``make trim-yield`` runs the model of this procedure over 1000 fixed-seed samples and records the yield in ``doc/trim_yield.rst``, beside the trim bench's own 20 samples. On the run of commit 526c7ca, every model sample is within 1 mV at 27 °C and within 2 mV at every corner and temperature. The worst model sample reaches 1.37 mV at fast, 125 °C.
+
+Op-amp layout
+-------------
+
+.. image:: opamp_layout.png
+
+The op-amp cell is 198.5 µm by 193.8 µm, drawn by ``layout/opamp.py`` from the kit's PCells. It has no DRC error, matches its schematic in LVS (41 devices, 14 ports), and every channel bench simulates its extracted netlist. ``signoff run signoff/opamp.toml`` holds the follower's phase margin on that netlist, 73.5° at its worst (fast, -40 °C).
+
+Not run
+-------
+
+- Only the op-amp is drawn. The bias, trim DAC, feedback bank, level shifters and sequencer cells are simulated from their schematics with estimated wire loads, and the macro has no top-level layout.
+- Mismatch is run with 20 samples, at the three corners. The 1000-sample trim yield is the model's, not the transistors'.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise with the enables static, and the sequencer's clock is not in them.
+- The 500 kΩ output noise has no transistor run at the corners. The noise bench runs the 3.9 MΩ range at 27 °C only, and its 500 kΩ spectrum is drawn from the same run at 27 °C.
+- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI.
+- There is no VDD-good detector. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 14 µs count can let READY rise before the analog part is fully powered. This stays open in ``signoff/pending``.
+- The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck.

@@ -4,7 +4,7 @@ okasense_tia is a current-sense transimpedance channel for the housekeeping ADC 
 
 The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
 
-The op-amp is drawn by `layout/opamp.py`, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
+The op-amp is drawn by `layout/opamp.py`, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors.
 
 ## Block diagram
 
@@ -69,9 +69,30 @@ The op-amp cell is 198.5 µm by 193.8 µm. `make layout` writes build/gds/opamp.
 
 `signoff run signoff/opamp.toml` on commit bd69a8e found no DRC error, matched 41 devices and 14 ports in LVS, and extracted 1237 fF of wiring capacitance. The extracted follower margin into 20 pF is 73.5° at its worst (fast, -40 °C), against 75.1° on the schematic. That run's verdict is SIGNOFF OPEN and not PASS. signoff fails a row of an analog configuration while any cell of its bench has no layout, and the op-amp's bench needs bias and trimdac, which stay schematic. The item `pm_opamp_extracted/schematic` simulates the extracted op-amp with those two from their schematics and is met, and the row stays in `signoff/pending` with a reason that starts with 'tool:'.
 
+## Model
+
+`okasense/model.py` is a model of the channel written as its equations: the transimpedance of each branch with its gate and the op-amp's finite gain, a second-order loop for wake and range settling, the output noise from the branch's thermal noise and the op-amp's input noise times the noise gain, and the production trim. The model bench (`python3 -m okasense.modelbench`) runs three block decks from `benches/model` at each corner through signoff's header and netlist:
+
+| Deck | Gives the model |
+|---|---|
+| bank | replica branch resistors, gate on-resistance, feedback capacitors and the bank's leakage into IN |
+| amplifier | open-loop gain, unity-gain frequency, trim step per code, offset and input noise density of the op-amp with its bias and trim DAC |
+| channel | transimpedance of the transistor channel in each range, from DC runs at two currents |
+
+It writes the parameters to `model_parameters.json` in its run folder, reads them back, and prints the model's error against the channel (the model_gain rows) beside its predictions of wake and range settling, output noise and trimmed offset. `doc/datasheet.rst` compares those with the transistor benches. `make trim-yield` runs the model of the production trim over 1000 fixed-seed samples on the last signoff run and writes `doc/trim_yield.rst`, with the trim bench's own 20 samples beside them.
+
+## Sequencer
+
+`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY rises 20.5 µs after EN, and OUT settles at least 3.1 µs before it at every corner and crossing.
+
+- `benches/seq` holds a self-checking cocotb testbench in Icarus. A Python model of the counts (`seq_model.py`) is compared with the five outputs at every clock edge and pin change, over 35 tests: EN on both sides of a clock edge, RANGE just after an edge in both directions, amp_ok held low and dropped in AMP and BREAK, EN dropped and RST_N asserted in every state.
+- `benches/seq/reset_tb.sv` checks in Icarus that no output is unknown in or after reset, with every input left at X or Z.
+- `python3 -m okasense.seqbench` runs both and prints the failed tests and the unknown outputs for the sequencer rows.
+- `flow/run.sh` takes `rtl/seq.sv` through the kit's stock OpenROAD flow on sg13g2_stdcell at 1 MHz with the slow and fast Liberty corners, then times the routed block at both corners with a 5 % derate and reads the detailed-route violations. The block is 141.12 µm by 147.42 µm, sized by the power ring, and holds 107 cells.
+
 ## Results
 
-The extracted column comes from `signoff run signoff/tia.toml` on commit bd69a8e (2026-12-22), with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads. The schematic column comes from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on the same commit. Both were taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF OPEN. Every row that has a bench is met, and the rows of parts not built yet are open.
+The extracted column comes from `signoff run signoff/tia.toml` on commit 526c7ca (2026-12-23), with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads. The schematic column comes from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. No circuit or bench deck other than the model's changed between the two. Both were taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF PASS, and every row is met.
 
 | Row | Limit | Schematic | Extracted op-amp | Worst corner (extracted) |
 |---|---|---|---|---|
@@ -79,7 +100,7 @@ The extracted column comes from `signoff run signoff/tia.toml` on commit bd69a8e
 | transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | 3900.0 kΩ | tt |
 | conversion_error_500k | ±0.5 % | +0.082 % | +0.082 % | fast |
 | conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | fast |
-| wake | ≤ 25 µs | 23.5 µs | 23.5 µs | every corner, READY-limited |
+| wake | ≤ 25 µs | 20.5 µs | 20.5 µs | every corner, READY-limited |
 | range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | slow, 125 °C |
 | range_rail_margin | ≥ 0.3 V | 0.367 V | 0.366 V | fast, 125 °C |
 | offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | tt, sample 5 |
@@ -97,17 +118,21 @@ The extracted column comes from `signoff run signoff/tia.toml` on commit bd69a8e
 | startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | fast |
 | noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | fast, 27 °C |
 | psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | fast |
-| model_gain_500k, model_gain_3m9 | ±1 % | not built | not built | |
-| sequencer_bench, sequencer_reset | 0 | not built | not built | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not built | not built | |
+| model_gain_500k | ±1 % | -0.0004 % | -0.0004 % | slow |
+| model_gain_3m9 | ±1 % | -0.0018 % | -0.0018 % | fast |
+| sequencer_bench | 0 failures | | 0 | no corner |
+| sequencer_reset | 0 unknown outputs | | 0 | no corner |
+| flow_setup_slack | ≥ 0 ns | | 18.877 ns | slow and fast Liberty |
+| flow_hold_slack | ≥ 0 ns | | 0.125 ns | slow and fast Liberty |
+| flow_route_violations | 0 | | 0 | |
 
-The raw offset sigma rose from 0.58 mV to 0.63 mV with the op-amp extracted. Over the 27 wake runs OUT settles within 16.7 µs of EN, and READY rises at 23.5 µs. The PSRR row was met on the third of three recorded attempts on the op-amp, which moved both Miller capacitors to the NMOS folding node (`doc/failures.rst`). With the op-amp extracted it keeps 0.8 dB of margin.
+The raw offset sigma rose from 0.58 mV to 0.63 mV with the op-amp extracted. Over the 27 wake runs OUT settles within 16.7 µs of EN, and READY rises at 20.5 µs. The PSRR row was met on the third of three recorded attempts on the op-amp, which moved both Miller capacitors to the NMOS folding node (`doc/failures.rst`). With the op-amp extracted it keeps 0.8 dB of margin.
 
-Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 23.5 µs at every corner. READY falls 4.0 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
+Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
 
 ### Corner crossings
 
-Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit bd69a8e, with the op-amp extracted. Every row was met at every crossing. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 6.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
+Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit 7fb388c, with the op-amp extracted and the 14-count READY. Every row was met at every crossing. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
 
 ### Planted faults
 
@@ -115,6 +140,8 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
 |---|---|---|
 | Trim DAC reference diode drawn at half the unit length, so every unit carries half its current | tests/faults/trimdac_short_reference.patch | trim_span_up in signoff/tia.toml |
 | Guard-ring contacts of the op-amp layout at half their pitch | tests/faults/layout_ring_contact_pitch.patch | drc in signoff/opamp.toml |
+| One rppd strip of the 500 kΩ branch at a tenth of its length, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
+| READY taken straight from its register, so it no longer falls when RANGE changes | tests/faults/seq_ready_ungated.patch | sequencer_bench in signoff/tia.toml |
 
 ## Running it
 
@@ -125,7 +152,8 @@ The project needs these tools on the machine:
 - Icarus Verilog.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout, Magic and Netgen, which signoff runs for DRC, LVS and extraction.
-- Python 3 with the packages in `requirements.txt`, among them gdstk and the klayout module for the layout script.
+- Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and jq, for the sequencer's flow.
+- Python 3 with the packages in `requirements.txt`, among them gdstk and the klayout module for the layout script, cocotb for the sequencer bench and matplotlib for the datasheet's curves.
 
 Set up and run the whole sign-off, then the tests:
 
@@ -134,7 +162,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took 11 min 41 s on 8 cores in a clean clone with an empty HOME (commit 526bb0f).
+`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took 11 min 41 s on 8 cores in a clean clone with an empty HOME (commit 526bb0f).
 
 ## Benches
 
@@ -149,10 +177,12 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 | trimrange | offset at codes 0, 16 and 31, and the code step |
 | opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF |
 | tia_loop | loop gain in each range, opened at the op-amp's inverting gate |
-| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line |
+| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet |
 | powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD |
 | active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported |
 | startup | supplies ramped in reset, then VDD lost and ramped late with EN high |
-| noise, psrr | stretch rows from .noise and .ac |
+| noise, psrr | stretch rows from .noise and .ac, and the noise spectrum of each range |
+| model | command bench: block runs for the model's parameters, model against the transistor channel |
+| sequencer, flow | command benches without corners: the cocotb bench and reset test, and the stock OpenROAD flow |
 
 Figures that a deck cannot measure cleanly (settling, rail distance, phase margin, linearity) come from `python3 -m okasense.post`, which the configuration runs after each deck.
