@@ -262,6 +262,14 @@ async def range_change(dut, start_range):
 
 
 # AMP_OK
+async def restore_amp_ok(bench):
+    await bench.after_edge()
+    bench.set_vdd(True)
+    history = await record(bench, RESTORED_READY_EDGE + 3)
+    edge = first_edge(history, "ready")
+    bench.check(edge == RESTORED_READY_EDGE, f"READY on edge {edge} after amp_ok, expected {RESTORED_READY_EDGE}")
+
+
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def amp_ok_held_low(dut):
     bench = Bench(dut)
@@ -274,11 +282,7 @@ async def amp_ok_held_low(dut):
                 f"outputs waiting for amp_ok {history[-1][1]}")
 
     # a count that ran while amp_ok was low would raise READY early
-    await bench.after_edge()
-    bench.set_vdd(True)
-    history = await record(bench, RESTORED_READY_EDGE + 3)
-    edge = first_edge(history, "ready")
-    bench.check(edge == RESTORED_READY_EDGE, f"READY on edge {edge} after amp_ok, expected {RESTORED_READY_EDGE}")
+    await restore_amp_ok(bench)
     bench.finish()
 
 
@@ -298,11 +302,7 @@ async def amp_ok_dropped(dut, stop):
         expected = int(was_ready and index < DROPPED_READY_EDGE)
         bench.check(outputs["ready"] == expected, f"edge {index} after amp_ok fell: READY {outputs['ready']}")
 
-    await bench.after_edge()
-    bench.set_vdd(True)
-    history = await record(bench, RESTORED_READY_EDGE + 3)
-    edge = first_edge(history, "ready")
-    bench.check(edge == RESTORED_READY_EDGE, f"READY on edge {edge} after amp_ok, expected {RESTORED_READY_EDGE}")
+    await restore_amp_ok(bench)
     bench.finish()
 
 
