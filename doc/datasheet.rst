@@ -340,9 +340,9 @@ MAKE, both gates, READY low                 count                   4
 BREAK, new gate, READY low                  amp_ok high for count   14
 ==========================================  ======================  ======
 
-READY rises on the 21st rising edge after EN is first sampled, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA. EN low returns every output to low at the next clock edge, and RST_N does so at once.
+READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA. EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
-The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 526c7ca it placed 107 cells (24 flip-flops) in a 141.12 µm by 147.42 µm block, whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
+The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 526c7ca synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
 
 Curves
 ------
