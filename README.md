@@ -162,7 +162,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took 11 min 41 s on 8 cores in a clean clone with an empty HOME (commit 526bb0f).
+`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took 11 min 41 s on 8 cores in a clean clone with an empty HOME (commit 6e25816).
 
 ## Benches
 
