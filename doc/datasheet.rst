@@ -322,7 +322,7 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - nA
      - extracted
 
-The wake-up time is set by READY at every corner. OUT settles at least 3.7 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``crossings/results.rst``. The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+The wake-up time is set by READY at every corner. OUT settles at least 3.7 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``make crossings`` on commit 7fb388c (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
 
 Sequencer timing
 ----------------
@@ -340,7 +340,7 @@ MAKE, both gates, READY low                 count                   4
 BREAK, new gate, READY low                  amp_ok high for count   14
 ==========================================  ======================  ======
 
-READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA. EN low returns every output to low at the next clock edge, and RST_N does so at once.
+READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c). EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
 The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 526c7ca synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
 
@@ -445,7 +445,7 @@ Op-amp layout
 
 .. image:: opamp_layout.png
 
-The op-amp cell is 198.5 µm by 193.8 µm, drawn by ``layout/opamp.py`` from the kit's PCells. It has no DRC error, matches its schematic in LVS (41 devices, 14 ports), and every channel bench simulates its extracted netlist. ``signoff run signoff/opamp.toml`` holds the follower's phase margin on that netlist, 73.5° at its worst (fast, -40 °C).
+The op-amp cell is 198.5 µm by 193.8 µm, drawn by ``layout/opamp.py`` from the kit's PCells. Every channel bench simulates its extracted netlist. ``signoff run signoff/opamp.toml`` in the CI run of commit 6e25816 found no DRC error, matched 41 devices and 14 ports in LVS, and gave a follower phase margin of 73.5° on that netlist at its worst (fast, -40 °C).
 
 Not run
 -------

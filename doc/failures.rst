@@ -103,3 +103,17 @@ Model's gate resistance took in the bank's leakage at 125 C
 - Seen in the model bench at fast, 125 C: the model's 3.9 MOhm transimpedance read 0.086 % above the transistor channel's, and its gate on-resistance came out at 4.0 kOhm where the convert bench measures 1.9 kOhm.
 - Cause: the bank deck took the branch resistance as 1 V over the current into IN. At fast, 125 C the bank's junctions draw about 0.3 nA from IN in that range, 0.09 % of the 325 nA branch current, and that went into the gate's share. The channel's gain is a difference of two readings, so it does not see a constant leakage.
 - Fix: the bank deck reads the current at 1 V and at 0 V across the branch and takes the resistance from the difference. The leakage at 0 V is kept as a parameter of its own, for the offset. The model now agrees with the transistors within 0.002 % in both ranges at fast.
+
+Sequencer netlist changed with the flow's run folder
+----------------------------------------------------
+
+- Seen while the flow script was written: the same RTL gave 114 cells and 0.147 ns of hold slack from one run folder, and 107 cells and 0.125 ns from a deeper one.
+- Cause: Yosys keeps the source path, relative to the work folder, in attributes that change how it maps the logic.
+- Fix: ``flow/run.sh`` copies ``rtl/seq.sv`` into the work folder and synthesis reads that copy, so a run by hand and the signoff run give the same netlist stage for stage.
+
+Output bound of the sequencer showed -180 ns of slack
+-----------------------------------------------------
+
+- Seen in the first timed flow: the path from range_hi through gates to ready had -180 ns of slack against its 200 ns bound.
+- Cause: OpenSTA subtracts an output delay from a max delay to the same port, and the outputs carried a 200 ns output delay as well as the 200 ns max delay.
+- Fix: the outputs keep a zero output delay, so they stay clocked ports with a hold check, and the 200 ns max delay alone bounds them. The input bound of 20 ns covers the range_hi to ready path.

@@ -83,12 +83,12 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Sequencer
 
-`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY rises 20.5 µs after EN, and OUT settles at least 3.1 µs before it at every corner and crossing.
+`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY rises 20.5 µs after EN (signoff run of 526c7ca), and OUT settles at least 3.1 µs before it at every corner and crossing (`make crossings` on 7fb388c).
 
 - `benches/seq` holds a self-checking cocotb testbench in Icarus. A Python model of the counts (`seq_model.py`) is compared with the five outputs at every clock edge and pin change, over 35 tests: EN on both sides of a clock edge, RANGE just after an edge in both directions, amp_ok held low and dropped in AMP and BREAK, EN dropped and RST_N asserted in every state.
 - `benches/seq/reset_tb.sv` checks in Icarus that no output is unknown in or after reset, with every input left at X or Z.
 - `python3 -m okasense.seqbench` runs both and prints the failed tests and the unknown outputs for the sequencer rows.
-- `flow/run.sh` takes `rtl/seq.sv` through the kit's stock OpenROAD flow on sg13g2_stdcell at 1 MHz with the slow and fast Liberty corners, then times the routed block at both corners with a 5 % derate and reads the detailed-route violations. The block is 141.12 µm by 147.42 µm, sized by the power ring, and holds 107 cells.
+- `flow/run.sh` takes `rtl/seq.sv` through the kit's stock OpenROAD flow on sg13g2_stdcell at 1 MHz with the slow and fast Liberty corners, then times the routed block at both corners with a 5 % derate and reads the detailed-route violations. The block is 141.12 µm by 147.42 µm, sized by the power ring, and synthesis gave it 107 cells (flow bench of the signoff run of 526c7ca).
 
 ## Results
 
