@@ -15,11 +15,13 @@ build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# OP-AMP LAYOUT
-layout: build/gds/opamp.gds
+# LEAF LAYOUTS
+LEAVES := opamp bias trimdac fbank lshift downshift
 
-build/gds/opamp.gds: layout/opamp.py spice/opamp.spice
-	$(PYTHON) layout/opamp.py
+layout: $(LEAVES:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py spice/%.spice
+	$(PYTHON) layout/$*.py
 
 # DATASHEET PLOTS
 # The curves read the last signoff run of the channel.

@@ -1,0 +1,339 @@
+import os
+import pathlib
+import re
+import sys
+from dataclasses import dataclass, field
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+
+# LAYERS
+ACTIV, POLY, CONT, PSD, NSD, NWELL, THICKOX, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (7, 0), (31, 0), (44, 0), (36, 0)
+EXTBLOCK = (111, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN, TEXT = 2, 25
+
+# DIMENSIONS (um)
+GRID = 0.005
+UNIT_GAP = 0.4         # between the diffusions of neighbouring units
+RING_GAP = 1.2         # from any diffusion or gate strap to its guard ring
+RING_WIDTH = 0.6
+WELL_MARGIN = 0.5
+GUARD_GAP = 1.5        # between the two rings of a double-ringed group
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.36
+STUB_WIDTH = 0.2
+
+
+# NETLIST
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+    w: float = 0.0
+    l: float = 0.0
+    ng: int = 1
+    m: int = 1
+    values: dict = field(default_factory=dict)
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    number = re.match(r"([0-9.eE+-]+)([a-zA-Z]?)", text)
+    return float(number.group(1)) * scale.get(number.group(2).lower(), 1e6)
+
+
+def read_netlist(path, name):
+    """Ports and devices of one subcircuit. Instances of subcircuits from the same file are
+    flattened, their devices named INSTANCE.DEVICE and their inner nets INSTANCE.NET."""
+    lines = re.sub(r"\n\+", " ", pathlib.Path(path).read_text()).splitlines()
+    bodies, current = {}, None
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            bodies[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            bodies[current][1].append(words)
+    assert name in bodies, f"{path}: no subcircuit {name}"
+
+    def expand(subckt, prefix, mapping):
+        ports, body = bodies[subckt]
+        for words in body:
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=") for word in words[1:] if "=" in word)
+            nets = [mapping.get(net, prefix + net) for net in nodes[:-1]]
+            if nodes[-1] in bodies:
+                inner = dict(zip(bodies[nodes[-1]][0], nets))
+                yield from expand(nodes[-1], f"{prefix}{words[0]}.", inner)
+                continue
+            device = Device(prefix + words[0], nets, nodes[-1], values=values)
+            device.w, device.l = microns(values.get("w", "0")), microns(values.get("l", "0"))
+            device.ng, device.m = int(values.get("ng", 1)), int(values.get("m", 1))
+            yield device
+
+    ports = bodies[name][0]
+    devices = {device.name: device for device in expand(name, "", {port: port for port in ports})}
+    return ports, devices
+
+
+# KIT DEVICES
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos",
+         "cap_cmim": "cmim", "rhigh": "rhigh", "rppd": "rppd", "ntap1": "ntap1", "ptap1": "ptap1"}
+
+
+@dataclass
+class Drawn:
+    cell: gdstk.Cell
+    columns: list       # x centres of the Metal1 strips (source and drain, or resistor heads)
+    fingers: list       # (left, right) of each gate finger
+    width: float        # diffusion, MIM or resistor body
+    height: float
+    boxes: dict = field(default_factory=dict)   # every layer's boxes, in the cell's coordinates
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: float
+    y: float       # where its Metal2 stub starts
+
+
+# UNITS AND GROUPS
+# A group is drawn inside its own guard ring and tied to its rail. In a pattern each letter is one
+# unit of the device that the key gives it, and D is a single-finger dummy tied to the rail.
+# A word that is not a pattern names a device, and NAME/N draws each copy of it with N fingers.
+@dataclass
+class Group:
+    rail: str
+    units: str
+    key: dict = field(default_factory=dict)
+    guarded: bool = False  # a second ring of the other tie
+
+    def margin(self):
+        return RING_GAP + RING_WIDTH + (GUARD_GAP + RING_WIDTH if self.guarded else 0.0)
+
+
+@dataclass
+class Unit:
+    device: Device
+    fingers: int
+    finger_width: float
+    columns: list  # net of each source or drain strip
+    gate: str
+
+
+def units_of(group, devices, placed):
+    """The units of a group, left to right; placed counts the units of each device."""
+    letters, split = [], {}
+    for word in group.units.split():
+        if all(letter in group.key or letter == "D" for letter in word):
+            letters += list(word)
+        else:
+            name, _, fingers = word.partition("/")
+            letters += [name] * devices[name].m
+            split[name] = int(fingers or devices[name].ng)
+    units = []
+    for index, letter in enumerate(letters):
+        if letter == "D":
+            nearest = next(other for other in letters[index + 1:] + letters[index::-1] if other != "D")
+            template = devices[group.key.get(nearest, nearest)]
+            units.append(Unit(Device("dummy", [group.rail] * 4, template.model, template.w, template.l),
+                              1, template.w / template.ng, [group.rail] * 2, group.rail))
+            continue
+        device = devices[group.key.get(letter, letter)]
+        fingers, rest = divmod(device.ng * device.m, letters.count(letter))
+        assert rest == 0, f"{device.name}: {device.ng * device.m} fingers do not split into {letters.count(letter)} units"
+        finger_width = device.w / device.ng
+        if letter in split:
+            fingers, finger_width = split[letter], device.w / split[letter]
+        placed[device.name] = placed.get(device.name, 0) + 1
+        drain, gate, source = device.nets[:3]
+        columns = [drain if column % 2 else source for column in range(fingers + 1)]
+        units.append(Unit(device, fingers, finger_width, columns, gate))
+    return units
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, name):
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
+        self.made = {}
+
+    def kit_cell(self, model, **params):
+        """One PCell variant, copied shape by shape into the library."""
+        text = {key: value if isinstance(value, (int, str)) else f"{value:g}u" for key, value in params.items()}
+        name = f"{PCELL[model]}_" + "_".join(f"{key}{value}" for key, value in text.items()).replace(".", "p")
+        if name in self.made:
+            return self.made[name]
+        layout = pya.Layout()
+        source = layout.create_cell(PCELL[model], "SG13_dev", text)
+        cell = self.library.new_cell(name)
+        boxes = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            polygons = [polygon.to_simple_polygon().to_dtype(layout.dbu)
+                        for polygon in pya.Region(source.begin_shapes_rec(index)).each()]
+            for polygon in polygons:
+                points = [(point.x, point.y) for point in polygon.each_point()]
+                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+            boxes[info.layer, info.datatype] = [polygon.bbox() for polygon in polygons]
+        columns = sorted(box.center().x for box in boxes.get(METAL[1], []))
+        fingers = sorted((box.left, box.right) for box in boxes.get(POLY, []))
+        extent = pya.DBox()
+        body = {"cap_cmim": MIM, "rhigh": POLY, "rppd": POLY}.get(model, ACTIV)
+        for box in boxes.get(body, []):
+            extent += box
+        self.made[name] = Drawn(cell, columns, fingers, extent.width(), extent.height(), boxes)
+        return self.made[name]
+
+    def place(self, drawn, x, y, rotation=0.0):
+        self.top.add(gdstk.Reference(drawn.cell, (x, y), rotation=rotation))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                     (snap(max(x0, x1)), snap(max(y0, y1))), *layer))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, level, x, y):
+        """Via from metal level to level + 1, with enough of both metals around it."""
+        size = {5: 0.42}.get(level, 0.19)
+        self.square(VIA[level], x, y, size)
+        for metal, margin in ((level, {5: 0.1}.get(level, 0.05)), (level + 1, {5: 0.61}.get(level, 0.05))):
+            self.square(METAL[metal], x, y, size + 2 * margin)
+
+    def stack(self, low, high, x, y):
+        for level in range(low, high):
+            self.via(level, x, y)
+
+    def pin(self, net, level, x0, y0, x1, y1):
+        """Port on metal, labelled in the top cell."""
+        layer = METAL[level]
+        self.rect(layer, x0, y0, x1, y1)
+        self.rect((layer[0], PIN), x0, y0, x1, y1)
+        self.top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=TEXT))
+
+    def ring(self, net, x0, y0, x1, y1, ntap, well_inside=True):
+        """Guard ring of tie diffusion around a box, contacted along its whole length."""
+        outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
+        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+        for side in sides:
+            self.rect(ACTIV, *side)
+            self.rect(METAL[1], *side)
+            if not ntap:
+                self.rect(PSD, side[0] - 0.2, side[1] - 0.2, side[2] + 0.2, side[3] + 0.2)
+        middle = RING_WIDTH / 2
+        for along in range(int((outer[2] - outer[0] - 0.6) / 0.6) + 1):
+            for y in (outer[1] + middle, outer[3] - middle):
+                self.square(CONT, outer[0] + 0.3 + along * 0.6, y, 0.16)
+        for along in range(1, int((outer[3] - outer[1] - 0.6) / 0.6)):
+            for x in (outer[0] + middle, outer[2] - middle):
+                self.square(CONT, x, outer[1] + 0.3 + along * 0.6, 0.16)
+        if ntap and well_inside:
+            self.rect(NWELL, outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
+        elif ntap:
+            for side in sides:
+                self.rect(NWELL, side[0] - WELL_MARGIN, side[1] - WELL_MARGIN, side[2] + WELL_MARGIN, side[3] + WELL_MARGIN)
+        corner_x = (outer[0] + middle, outer[2] - middle)
+        for x in corner_x:
+            self.square(VIA[1], x, outer[3] - middle, 0.19)
+        return [Terminal(net, x, outer[3] - middle - 0.145) for x in corner_x]
+
+    def unit(self, unit, x, y):
+        """A kit MOS with its gate strap on top; returns its terminals."""
+        drawn = self.kit_cell(unit.device.model, w=unit.finger_width * unit.fingers, l=unit.device.l, ng=unit.fingers)
+        self.place(drawn, x, y)
+        height = drawn.height
+        terminals = []
+        for column, net in zip(drawn.columns, unit.columns):
+            center = x + column
+            self.rect(METAL[1], center - 0.145, y + height - 0.34, center + 0.145, y + height - 0.05)
+            self.square(VIA[1], center, y + height - 0.195, 0.19)
+            terminals.append(Terminal(net, center, y + height - 0.34))
+        left, right = x + drawn.fingers[0][0], x + drawn.fingers[-1][1]
+        self.rect(POLY, left, y + height + 0.1, right, y + height + 0.54)
+        self.rect(METAL[1], left, y + height + 0.23, right, y + height + 0.49)
+        for finger_left, finger_right in drawn.fingers:
+            self.square(CONT, x + (finger_left + finger_right) / 2, y + height + 0.36, 0.16)
+        gate_x = x + sum(drawn.fingers[0]) / 2
+        self.square(VIA[1], gate_x, y + height + 0.36, 0.19)
+        terminals.append(Terminal(unit.gate, gate_x, y + height + 0.215))
+        return terminals, drawn
+
+    def unit_width(self, unit):
+        return self.kit_cell(unit.device.model, w=unit.finger_width * unit.fingers, l=unit.device.l, ng=unit.fingers).width
+
+    def group_width(self, units):
+        return sum(self.unit_width(unit) for unit in units) + UNIT_GAP * (len(units) - 1)
+
+    def group(self, group, units, x, y):
+        """Units left to right from (x, y) inside the group's ring; returns the terminals and the ring's top."""
+        terminals, boxes = [], []
+        for unit in units:
+            found, drawn = self.unit(unit, x, y)
+            terminals += found
+            boxes.append((x, y, x + drawn.width, y + drawn.height))
+            x += drawn.width + UNIT_GAP
+        x0, y0 = boxes[0][0], y
+        x1, y1 = boxes[-1][2], max(box[3] for box in boxes)
+        pmos = units[0].device.model.endswith("pmos")
+        if units[0].device.model.startswith("sg13_hv"):
+            oxide = 0.62 if pmos else 0.52
+            self.rect(THICKOX, x0 - oxide, y0 - oxide, x1 + oxide, y1 + oxide)
+        if pmos:
+            self.rect(PSD, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+        box = (x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y1 + 0.54 + RING_GAP)
+        terminals += self.ring(group.rail, *box, pmos)
+        if group.guarded:
+            # Minority carriers that the device injects are collected before they reach the rest.
+            space = RING_WIDTH + GUARD_GAP
+            box = (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
+            terminals += self.ring("vss" if pmos else "vdd", *box, not pmos, well_inside=False)
+        return terminals, box[3] + RING_WIDTH
+
+    def tracks(self, terminals, base, order=None):
+        """Metal2 stubs from every terminal up to one Metal3 track for each net, the first at base.
+        Returns the track heights; each track spans its own terminals only."""
+        if order is None:
+            order = []
+            for terminal in sorted(terminals, key=lambda terminal: terminal.x):
+                if terminal.net not in order:
+                    order.append(terminal.net)
+        track_y = {net: base + TRACK_PITCH * index for index, net in enumerate(order)}
+        for terminal in terminals:
+            self.rect(METAL[2], terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2,
+                      track_y[terminal.net] + 0.145)
+            self.square(VIA[2], terminal.x, track_y[terminal.net], 0.19)
+        for net, track in track_y.items():
+            xs = [terminal.x for terminal in terminals if terminal.net == net]
+            self.rect(METAL[3], min(xs) - 0.3, track - TRACK_WIDTH / 2, max(xs) + 0.3, track + TRACK_WIDTH / 2)
+        return track_y
+
+    def bounds(self):
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        return x0, y0, x1, y1
+
+    def write(self, path):
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(path)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
