@@ -135,8 +135,9 @@ class Unit:
     gate: str
 
 
-def units_of(group, devices, placed):
-    """The units of a group, left to right; placed counts the units of each device."""
+def units_of(group, devices, placed, shares=None):
+    """The units of a group, left to right; placed counts the units of each device. A device split
+    over several groups names its whole count of units in shares."""
     letters, split = [], {}
     for word in group.units.split():
         if all(letter in group.key or letter == "D" for letter in word):
@@ -154,8 +155,9 @@ def units_of(group, devices, placed):
                               1, template.w / template.ng, [group.rail] * 2, group.rail))
             continue
         device = devices[group.key.get(letter, letter)]
-        fingers, rest = divmod(device.ng * device.m, letters.count(letter))
-        assert rest == 0, f"{device.name}: {device.ng * device.m} fingers do not split into {letters.count(letter)} units"
+        count = (shares or {}).get(device.name, letters.count(letter))
+        fingers, rest = divmod(device.ng * device.m, count)
+        assert rest == 0, f"{device.name}: {device.ng * device.m} fingers do not split into {count} units"
         finger_width = device.w / device.ng
         if letter in split:
             fingers, finger_width = split[letter], device.w / split[letter]
@@ -309,13 +311,14 @@ class Drawing:
 
     def tracks(self, terminals, base, order=None):
         """Metal2 stubs from every terminal up to one Metal3 track for each net, the first at base.
-        Returns the track heights; each track spans its own terminals only."""
+        Returns the track heights; each track spans its own terminals only. A None in order keeps
+        its place free."""
         if order is None:
             order = []
             for terminal in sorted(terminals, key=lambda terminal: terminal.x):
                 if terminal.net not in order:
                     order.append(terminal.net)
-        track_y = {net: base + TRACK_PITCH * index for index, net in enumerate(order)}
+        track_y = {net: base + TRACK_PITCH * index for index, net in enumerate(order) if net}
         for terminal in terminals:
             self.rect(METAL[2], terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2,
                       track_y[terminal.net] + 0.145)
