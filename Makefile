@@ -23,13 +23,17 @@ layout: $(LEAVES:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py spice/%.spice
 	$(PYTHON) layout/$*.py
 
+# downshift is drawn by the row builder in lshift.py
+build/gds/downshift.gds: layout/lshift.py
+build/gds/fbank.gds: spice/fbank_branches.spice
+
 # DATASHEET PLOTS
 # The curves read the last signoff run of the channel.
-plots: doc/opamp_layout.png
+plots: $(LEAVES:%=doc/%_layout.png)
 	$(PYTHON) doc/plots.py --run build/signoff/tia --out doc
 
-doc/opamp_layout.png: build/gds/opamp.gds layout/plot.py
-	$(PYTHON) layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py --gds $< --out $@
 
 # GM/ID TABLES
 gmid:

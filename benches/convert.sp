@@ -1,5 +1,6 @@
 convert: transimpedance in both ranges, sequencer running
 .include spice/tia.spice
+.include spice/fbank_branches.spice
 .include benches/lib/sense.inc
 .include benches/lib/seq.inc
 .include benches/lib/supplies.inc

@@ -26,6 +26,7 @@ GUARD_GAP = 1.5        # between the two rings of a double-ringed group
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.36
 STUB_WIDTH = 0.2
+LANDING = 0.4          # square pad of a lone via, above the 0.144 um2 minimum metal area
 
 
 # NETLIST
@@ -48,9 +49,13 @@ def microns(text):
 
 
 def read_netlist(path, name):
-    """Ports and devices of one subcircuit. Instances of subcircuits from the same file are
-    flattened, their devices named INSTANCE.DEVICE and their inner nets INSTANCE.NET."""
-    lines = re.sub(r"\n\+", " ", pathlib.Path(path).read_text()).splitlines()
+    """Ports and devices of one subcircuit. Instances of subcircuits from the same file or its
+    includes are flattened, their devices named INSTANCE.DEVICE and their inner nets INSTANCE.NET."""
+    path = pathlib.Path(path)
+    text = path.read_text()
+    for include in re.findall(r"(?m)^\.include\s+(\S+)", text):
+        text += "\n" + (path.parent / include).read_text()
+    lines = re.sub(r"\n\+", " ", text).splitlines()
     bodies, current = {}, None
     for line in lines:
         words = line.split(";")[0].split()
@@ -121,6 +126,7 @@ class Group:
     units: str
     key: dict = field(default_factory=dict)
     guarded: bool = False  # a second ring of the other tie
+    gate_below: bool = False  # gate strap under the devices, so gates and drains leave on opposite sides
 
     def margin(self):
         return RING_GAP + RING_WIDTH + (GUARD_GAP + RING_WIDTH if self.guarded else 0.0)
@@ -193,8 +199,9 @@ class Drawing:
                 points = [(point.x, point.y) for point in polygon.each_point()]
                 cell.add(gdstk.Polygon(points, info.layer, info.datatype))
             boxes[info.layer, info.datatype] = [polygon.bbox() for polygon in polygons]
-        columns = sorted(box.center().x for box in boxes.get(METAL[1], []))
-        fingers = sorted((box.left, box.right) for box in boxes.get(POLY, []))
+        # The thin-oxide PCells draw each Metal1 strip and gate twice.
+        columns = sorted({round(box.center().x, 3) for box in boxes.get(METAL[1], [])})
+        fingers = sorted({(round(box.left, 3), round(box.right, 3)) for box in boxes.get(POLY, [])})
         extent = pya.DBox()
         body = {"cap_cmim": MIM, "rhigh": POLY, "rppd": POLY}.get(model, ACTIV)
         for box in boxes.get(body, []):
@@ -210,6 +217,7 @@ class Drawing:
                                      (snap(max(x0, x1)), snap(max(y0, y1))), *layer))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, level, x, y):
@@ -220,8 +228,12 @@ class Drawing:
             self.square(METAL[metal], x, y, size + 2 * margin)
 
     def stack(self, low, high, x, y):
+        """Vias from metal low to metal high. A metal that the stack only passes through gets a pad
+        large enough for its minimum area."""
         for level in range(low, high):
             self.via(level, x, y)
+        for level in range(low + 1, high):
+            self.square(METAL[level], x, y, LANDING)
 
     def pin(self, net, level, x0, y0, x1, y1):
         """Port on metal, labelled in the top cell."""
@@ -229,6 +241,27 @@ class Drawing:
         self.rect(layer, x0, y0, x1, y1)
         self.rect((layer[0], PIN), x0, y0, x1, y1)
         self.top.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=TEXT))
+
+    def fan(self, net, start, pin, edge, width=TRACK_WIDTH):
+        """A port taken from start to a pin on the cell's edge with one turn, so that pins can be
+        spread along the edge. On the south or north edge start lies on the port's Metal4 spine and
+        pin is (x of the pin, y of the edge); on the east or west edge start lies on its Metal3 track
+        and pin is (x of the edge, y of the pin)."""
+        (x0, y0), (x1, y1) = start, pin
+        half = width / 2
+        self.via(3, x0, y0)
+        if edge in ("south", "north"):
+            self.via(3, x1, y0)
+            self.rect(METAL[3], x0, y0 - half, x1, y0 + half)
+            self.rect(METAL[4], x1 - half, y0, x1 + half, y1)
+            low = y1 if edge == "south" else y1 - 1.0
+            self.pin(net, 4, x1 - half, low, x1 + half, low + 1.0)
+        else:
+            self.via(3, x0, y1)
+            self.rect(METAL[4], x0 - half, y0, x0 + half, y1)
+            self.rect(METAL[3], x0, y1 - half, x1, y1 + half)
+            low = x1 if edge == "west" else x1 - 1.0
+            self.pin(net, 3, low, y1 - half, low + 1.0, y1 + half)
 
     def ring(self, net, x0, y0, x1, y1, ntap, well_inside=True):
         """Guard ring of tie diffusion around a box, contacted along its whole length."""
@@ -255,10 +288,11 @@ class Drawing:
         corner_x = (outer[0] + middle, outer[2] - middle)
         for x in corner_x:
             self.square(VIA[1], x, outer[3] - middle, 0.19)
+            self.square(METAL[2], x, outer[3] - middle, LANDING)
         return [Terminal(net, x, outer[3] - middle - 0.145) for x in corner_x]
 
-    def unit(self, unit, x, y):
-        """A kit MOS with its gate strap on top; returns its terminals."""
+    def unit(self, unit, x, y, gate_below=False):
+        """A kit MOS with its gate strap on top, or under it; returns its terminals."""
         drawn = self.kit_cell(unit.device.model, w=unit.finger_width * unit.fingers, l=unit.device.l, ng=unit.fingers)
         self.place(drawn, x, y)
         height = drawn.height
@@ -269,13 +303,14 @@ class Drawing:
             self.square(VIA[1], center, y + height - 0.195, 0.19)
             terminals.append(Terminal(net, center, y + height - 0.34))
         left, right = x + drawn.fingers[0][0], x + drawn.fingers[-1][1]
-        self.rect(POLY, left, y + height + 0.1, right, y + height + 0.54)
-        self.rect(METAL[1], left, y + height + 0.23, right, y + height + 0.49)
+        edge, side = (y, -1) if gate_below else (y + height, 1)
+        self.rect(POLY, left, edge + side * 0.1, right, edge + side * 0.54)
+        self.rect(METAL[1], left, edge + side * 0.23, right, edge + side * 0.49)
         for finger_left, finger_right in drawn.fingers:
-            self.square(CONT, x + (finger_left + finger_right) / 2, y + height + 0.36, 0.16)
+            self.square(CONT, x + (finger_left + finger_right) / 2, edge + side * 0.36, 0.16)
         gate_x = x + sum(drawn.fingers[0]) / 2
-        self.square(VIA[1], gate_x, y + height + 0.36, 0.19)
-        terminals.append(Terminal(unit.gate, gate_x, y + height + 0.215))
+        self.square(VIA[1], gate_x, edge + side * 0.36, 0.19)
+        terminals.append(Terminal(unit.gate, gate_x, edge + side * 0.215))
         return terminals, drawn
 
     def unit_width(self, unit):
@@ -286,9 +321,11 @@ class Drawing:
 
     def group(self, group, units, x, y):
         """Units left to right from (x, y) inside the group's ring; returns the terminals and the ring's top."""
+        # A strap under the devices takes the place of the one on top.
+        y += 0.54 if group.gate_below else 0.0
         terminals, boxes = [], []
         for unit in units:
-            found, drawn = self.unit(unit, x, y)
+            found, drawn = self.unit(unit, x, y, group.gate_below)
             terminals += found
             boxes.append((x, y, x + drawn.width, y + drawn.height))
             x += drawn.width + UNIT_GAP
@@ -301,6 +338,8 @@ class Drawing:
         if pmos:
             self.rect(PSD, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
         box = (x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y1 + 0.54 + RING_GAP)
+        if group.gate_below:
+            box = (x0 - RING_GAP, y0 - 0.54 - RING_GAP, x1 + RING_GAP, y1 + RING_GAP)
         terminals += self.ring(group.rail, *box, pmos)
         if group.guarded:
             # Minority carriers that the device injects are collected before they reach the rest.
@@ -309,22 +348,25 @@ class Drawing:
             terminals += self.ring("vss" if pmos else "vdd", *box, not pmos, well_inside=False)
         return terminals, box[3] + RING_WIDTH
 
-    def tracks(self, terminals, base, order=None):
-        """Metal2 stubs from every terminal up to one Metal3 track for each net, the first at base.
-        Returns the track heights; each track spans its own terminals only. A None in order keeps
-        its place free."""
+    def tracks(self, terminals, base, order=None, pitch=TRACK_PITCH, reach=None):
+        """Metal2 stubs from every terminal, up or down, to one Metal3 track for each net, the first
+        at base. Each track spans its own terminals and the x positions that reach adds for its net
+        (a spine, a link, an edge). A None in order keeps its place free. Returns the track heights."""
+        reach = reach or {}
         if order is None:
             order = []
             for terminal in sorted(terminals, key=lambda terminal: terminal.x):
                 if terminal.net not in order:
                     order.append(terminal.net)
-        track_y = {net: base + TRACK_PITCH * index for index, net in enumerate(order) if net}
+            order += [net for net in reach if net not in order]
+        track_y = {net: base + pitch * index for index, net in enumerate(order) if net}
         for terminal in terminals:
-            self.rect(METAL[2], terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2,
-                      track_y[terminal.net] + 0.145)
-            self.square(VIA[2], terminal.x, track_y[terminal.net], 0.19)
+            track = track_y[terminal.net]
+            end = track + 0.145 if terminal.y < track else track - 0.145
+            self.rect(METAL[2], terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2, end)
+            self.square(VIA[2], terminal.x, track, 0.19)
         for net, track in track_y.items():
-            xs = [terminal.x for terminal in terminals if terminal.net == net]
+            xs = [terminal.x for terminal in terminals if terminal.net == net] + reach.get(net, [])
             self.rect(METAL[3], min(xs) - 0.3, track - TRACK_WIDTH / 2, max(xs) + 0.3, track + TRACK_WIDTH / 2)
         return track_y
 
@@ -336,6 +378,21 @@ class Drawing:
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(path)
+
+
+def pack(extents, gap):
+    """Track of each net in a channel, nets whose (left, right) extents are more than gap apart
+    sharing a track. Returns the tracks and their count."""
+    slots, ends = {}, []
+    for net, (left, right) in sorted(extents.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if left > end + gap:
+                slots[net], ends[index] = index, right
+                break
+        else:
+            slots[net] = len(ends)
+            ends.append(right)
+    return slots, len(ends)
 
 
 def snap(value):

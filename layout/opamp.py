@@ -177,11 +177,7 @@ def main():
         drawing.rect(METAL[4], spine_x[net] - line / 2, low, spine_x[net] + line / 2, max(ys) + 0.3)
         if net in south:
             pin_x = max(spine_x.values()) + 3.0 + pitch * (south.index(net) + 0.5)
-            drawing.via(3, spine_x[net], fan_y[net])
-            drawing.via(3, pin_x, fan_y[net])
-            drawing.rect(METAL[3], spine_x[net], fan_y[net] - line / 2, pin_x, fan_y[net] + line / 2)
-            drawing.rect(METAL[4], pin_x - line / 2, 0.0, pin_x + line / 2, fan_y[net] + line / 2)
-            drawing.pin(net, 4, pin_x - line / 2, 0.0, pin_x + line / 2, 1.0)
+            drawing.fan(net, (spine_x[net], fan_y[net]), (pin_x, 0.0), "south", line)
 
     drawing.write(arguments.gds)
     print(f"{arguments.gds}: {east_edge:.1f} x {top_edge:.1f} um, {east_edge * top_edge:.0f} um2")

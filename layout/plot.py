@@ -31,8 +31,8 @@ for layer in view.each_layer():
     if any(layer.source_name.startswith(name) or layer.name.startswith(name) for name in hidden):
         layer.visible = False
 
-if arguments.window:
-    view.zoom_box(db.DBox(*arguments.window))
-else:
-    view.zoom_fit()
-view.save_image(arguments.out, arguments.size, arguments.size)
+# The picture takes the cell's shape, its longer side at the given size.
+box = db.DBox(*arguments.window) if arguments.window else view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+scale = arguments.size / max(box.width(), box.height())
+view.zoom_box(box)
+view.save_image(arguments.out, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

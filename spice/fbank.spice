@@ -1,67 +1,6 @@
 * as=ad=ps=pd are left at 0 on every kit MOS, so the kit computes the junction areas
 
-* RESISTOR MAKEUP
-* Every segment is an rhigh strip in series with an rppd strip, both 0.5 um wide, and in both branches
-* 40 % of the typical resistance is rhigh. Pure rhigh would spread from
-* 0.6 to 1.45 times nominal over the corners, the mix spreads from 0.79 to 1.24 times.
-* The 500 kOhm branch has 8 segments (rhigh 7.6 um, rppd 73.64 um). The 3.9 MOhm branch has
-* 16 segments (rhigh 30.0 um, rppd 287.6 um), so no strip is longer than 300 um and the body
-* capacitance (about 0.5 pF on the 3.9 MOhm branch) is spread along the resistor.
-* Both lengths are trimmed so that resistor plus gate on-resistance is 500.0 kOhm and 3900 kOhm at tt, 27 C.
-
-.subckt fbank_r500k a b vss
-xhigh1 a n1 vss rhigh w=0.5u l=7.6u b=0
-xppd1 n1 n2 vss rppd w=0.5u l=73.64u b=0
-xhigh2 n2 n3 vss rhigh w=0.5u l=7.6u b=0
-xppd2 n3 n4 vss rppd w=0.5u l=73.64u b=0
-xhigh3 n4 n5 vss rhigh w=0.5u l=7.6u b=0
-xppd3 n5 n6 vss rppd w=0.5u l=73.64u b=0
-xhigh4 n6 n7 vss rhigh w=0.5u l=7.6u b=0
-xppd4 n7 n8 vss rppd w=0.5u l=73.64u b=0
-xhigh5 n8 n9 vss rhigh w=0.5u l=7.6u b=0
-xppd5 n9 n10 vss rppd w=0.5u l=73.64u b=0
-xhigh6 n10 n11 vss rhigh w=0.5u l=7.6u b=0
-xppd6 n11 n12 vss rppd w=0.5u l=73.64u b=0
-xhigh7 n12 n13 vss rhigh w=0.5u l=7.6u b=0
-xppd7 n13 n14 vss rppd w=0.5u l=73.64u b=0
-xhigh8 n14 n15 vss rhigh w=0.5u l=7.6u b=0
-xppd8 n15 b vss rppd w=0.5u l=73.64u b=0
-.ends fbank_r500k
-
-.subckt fbank_r3m9 a b vss
-xhigh1 a n1 vss rhigh w=0.5u l=30.0u b=0
-xppd1 n1 n2 vss rppd w=0.5u l=287.6u b=0
-xhigh2 n2 n3 vss rhigh w=0.5u l=30.0u b=0
-xppd2 n3 n4 vss rppd w=0.5u l=287.6u b=0
-xhigh3 n4 n5 vss rhigh w=0.5u l=30.0u b=0
-xppd3 n5 n6 vss rppd w=0.5u l=287.6u b=0
-xhigh4 n6 n7 vss rhigh w=0.5u l=30.0u b=0
-xppd4 n7 n8 vss rppd w=0.5u l=287.6u b=0
-xhigh5 n8 n9 vss rhigh w=0.5u l=30.0u b=0
-xppd5 n9 n10 vss rppd w=0.5u l=287.6u b=0
-xhigh6 n10 n11 vss rhigh w=0.5u l=30.0u b=0
-xppd6 n11 n12 vss rppd w=0.5u l=287.6u b=0
-xhigh7 n12 n13 vss rhigh w=0.5u l=30.0u b=0
-xppd7 n13 n14 vss rppd w=0.5u l=287.6u b=0
-xhigh8 n14 n15 vss rhigh w=0.5u l=30.0u b=0
-xppd8 n15 n16 vss rppd w=0.5u l=287.6u b=0
-xhigh9 n16 n17 vss rhigh w=0.5u l=30.0u b=0
-xppd9 n17 n18 vss rppd w=0.5u l=287.6u b=0
-xhigh10 n18 n19 vss rhigh w=0.5u l=30.0u b=0
-xppd10 n19 n20 vss rppd w=0.5u l=287.6u b=0
-xhigh11 n20 n21 vss rhigh w=0.5u l=30.0u b=0
-xppd11 n21 n22 vss rppd w=0.5u l=287.6u b=0
-xhigh12 n22 n23 vss rhigh w=0.5u l=30.0u b=0
-xppd12 n23 n24 vss rppd w=0.5u l=287.6u b=0
-xhigh13 n24 n25 vss rhigh w=0.5u l=30.0u b=0
-xppd13 n25 n26 vss rppd w=0.5u l=287.6u b=0
-xhigh14 n26 n27 vss rhigh w=0.5u l=30.0u b=0
-xppd14 n27 n28 vss rppd w=0.5u l=287.6u b=0
-xhigh15 n28 n29 vss rhigh w=0.5u l=30.0u b=0
-xppd15 n29 n30 vss rppd w=0.5u l=287.6u b=0
-xhigh16 n30 n31 vss rhigh w=0.5u l=30.0u b=0
-xppd16 n31 b vss rppd w=0.5u l=287.6u b=0
-.ends fbank_r3m9
+.include fbank_branches.spice
 
 .subckt fbank vdd vss out in sel_lo sel_hi en
 
@@ -100,11 +39,13 @@ xclamplo branchlo clamplo vss vss sg13_hv_nmos w=0.5u l=0.45u  ; sinks up to 9 u
 xclamphi branchhi clamphi vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * TRANSMISSION GATES
-* Only the NMOS conducts with IN at 0.2 V. Its width keeps the on-resistance under 0.1 % of R at ff, 3.6 V,
-* 125 C, and the PMOS is minimum size because its junction to the well leaks into IN.
-xgatelon branchlo sel_lo in vss sg13_hv_nmos w=5.6u l=0.45u ng=2  ; triode, 313 Ohm at ff, 125 C
+* Only the NMOS conducts with IN at 0.2 V. The PMOS is minimum size because its junction to the well leaks into IN.
+* Both NMOS are kept small, at up to 0.17 % of R at ff, 3.6 V, 125 C. The selected gate sits at VDD, so its
+* channel couples supply ripple straight into IN, and the idle gate leaks from IN to its clamped branch.
+* At twice these widths the 3.9 MOhm range read 44 dB of supply rejection and IN took 285 pA at ff, 125 C.
+xgatelon branchlo sel_lo in vss sg13_hv_nmos w=2.8u l=0.45u ng=2  ; triode, 667 Ohm at ff, 125 C
 xgatelop branchlo sel_lo_n in vdd sg13_hv_pmos w=0.5u l=0.45u
-xgatehin branchhi sel_hi in vss sg13_hv_nmos w=1u l=0.45u  ; triode, 1.8 kOhm at ff, 125 C
+xgatehin branchhi sel_hi in vss sg13_hv_nmos w=0.5u l=0.45u  ; triode, 3.8 kOhm at ff, 125 C
 xgatehip branchhi sel_hi_n in vdd sg13_hv_pmos w=0.5u l=0.45u
 
 .ends fbank

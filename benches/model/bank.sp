@@ -1,5 +1,6 @@
 model bank: branch resistors, gate on-resistance and feedback capacitors
 .include benches/lib/sense.inc
+.include spice/fbank_branches.spice
 .param range_hi=0
 
 * SUPPLY, ENABLE AND RANGE
