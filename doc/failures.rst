@@ -130,7 +130,15 @@ Supply ripple through the selected range gate
 
 - Seen in split runs of the psrr deck at fast on the schematic: with the four level shifters on a quiet copy of VDD the 3.9 MOhm range read 55.9 dB instead of 44.0 dB, and with only the hi shifter on it, 56.3 dB. With the gate of xgatehin alone tied to a quiet 3.6 V, it read 56.3 dB.
 - Cause: the selected transmission gate's NMOS has VDD on its gate, and its channel couples the ripple straight into IN, about 2.5 fF for a 1 um by 0.45 um device. The 3.9 MOhm range has almost 3 MOhm of feedback impedance at 100 kHz, so that alone sets about -47 dB.
-- Fix: xgatehin from 1 um to 0.5 um, which puts its on-resistance at 0.12 % of the branch at fast, 125 C (3.8 kOhm). With the op-amp extracted and the other leaves on their schematics the row read 47.6 dB at tt, 46.8 dB at slow and 47.4 dB at fast, so it reaches the 46 dB aim at every corner. This was the second of the attempts at 46 dB with the op-amp drawn, the first being the layout fix above. The 500 kOhm gate was halved in the same change, for the leakage below.
+- Fix: xgatehin from 1 um to 0.5 um, which puts its on-resistance at 0.12 % of the branch at fast, 125 C (3.8 kOhm). With the op-amp extracted and the other leaves on their schematics the row read 47.6 dB at tt, 46.8 dB at slow and 47.4 dB at fast, so it reached the 46 dB aim at every corner (``signoff sim`` of the psrr bench on a copy of the netlist). This was the second of three attempts at 46 dB, the first being the layout fix above. The 500 kOhm gate was halved in the same change, for the leakage below.
+
+Supply rejection lost again when the bank was drawn
+---------------------------------------------------
+
+- Seen in the psrr bench with the op-amp and the first drawn bank extracted: 31.8 dB at tt in the 3.9 MOhm range, against 47.7 dB with the bank on its schematic.
+- Cause: split runs at fast, on copies of the extracted bank, brought the row back to 47.7 dB once every capacitance from a net at VDD level (vdd, the selects and their complements, en) to IN or a branch node was removed. The largest were 4.7 fF from IN's spine to the VDD spine beside it, and about 1 fF from each gate's select stub to the IN stubs running next to it.
+- Fix, the third attempt: IN and the branch nodes keep to the east edge over the gates, with VSS spines on either side, and the nets at VDD level keep west of the gates. Each gate's poly strap lies under its device, so the selects leave downwards and IN and the branches upwards, and in each channel the quiet tracks come first, under a VSS track. IN now sees 0.02 fF to 0.08 fF from each select and 0.49 fF from vdd, and the branches about 1 fF from vdd. With the op-amp and the bank drawn the row reads 42.1 dB at fast, and with every leaf drawn 40.5 dB at fast, 41.2 dB at tt and 42.2 dB at slow (``signoff sim signoff/tia.toml psrr`` on commit cdf6c05).
+- The row stays above the specification's 40 dB stretch limit but under the 46 dB aim. Split runs put the rest on the branch nodes' remaining coupling to vdd (removing it alone gives 46.2 dB at fast) and about 1 dB each on the drawn bias and trim leaves. The three attempts are spent, so the 46 dB aim stays unmet with every leaf drawn.
 
 IN leakage of the feedback bank over 200 pA at fast, 125 C
 -----------------------------------------------------------
