@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-import argparse
-import pathlib
-from kit import METAL, ROOT, TRACK_WIDTH, WELL_MARGIN, Drawing, Group, read_netlist, units_of
-
-NETLIST = ROOT / "spice/bias.spice"
-GDS = ROOT / "build/gds/bias.gds"
+from kit import METAL, TRACK_WIDTH, WELL_MARGIN, Drawing, Group, leaf_arguments, read_netlist, units_of
 
 # PLACEMENT, bottom row first
 # Every NMOS mirror shares the rows of its diode XMN0 (X), and every PMOS mirror those of XMP0 (Y).
@@ -104,10 +99,7 @@ def draw_rows(drawing, rows, devices, ports, north=(), widths=None):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("bias")
     ports, devices = read_netlist(arguments.netlist, "bias")
     drawing = Drawing("bias")
     width, height = draw_rows(drawing, ROWS, devices, ports, NORTH, SUPPLIES)

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-import argparse
-import pathlib
 
-from kit import ROOT
+from kit import leaf_arguments
 from lshift import HEIGHT, Ring, draw_leaf
-
-NETLIST = ROOT / "spice/downshift.spice"
-GDS = ROOT / "build/gds/downshift.gds"
 
 # PLACEMENT, bottom row first
 # The PMOS sit in an NWell on VDDL. The vdd strap only passes through, to line up with lshift's.
@@ -17,10 +12,7 @@ ROWS = [
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("downshift")
     draw_leaf("downshift", arguments.netlist, ROWS, arguments.gds, height=HEIGHT)
 
 

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-import argparse
-import pathlib
 
-from kit import METAL, RING_WIDTH, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA, WELL_MARGIN, ROOT, Drawing, Group, \
-    pack, read_netlist, snap, units_of
-
-NETLIST = ROOT / "spice/fbank.spice"
-GDS = ROOT / "build/gds/fbank.gds"
+from kit import METAL, RING_WIDTH, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA, WELL_MARGIN, Drawing, Group, \
+    leaf_arguments, pack, read_netlist, snap, units_of
 
 # STRIP ARRAY, west to east
 # P is a 3.9 MOhm rppd strip running the array's full height, A and B hold the 3.9 MOhm rhigh strips
@@ -73,10 +68,7 @@ def channel(drawing, points, base, sign):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("fbank")
     ports, devices = read_netlist(arguments.netlist, "fbank")
     assert sorted(ports) == sorted(PORTS_NORTH + ["out"]), f"ports without a pin: {ports}"
     drawing = Drawing("fbank")

@@ -1,3 +1,4 @@
+import argparse
 import os
 import pathlib
 import re
@@ -27,6 +28,14 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.36
 STUB_WIDTH = 0.2
 LANDING = 0.4          # square pad of a lone via, above the 0.144 um2 minimum metal area
+
+
+def leaf_arguments(name):
+    """Command line of a leaf's script: the netlist that it reads and the GDS that it writes."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", type=pathlib.Path, default=ROOT / f"spice/{name}.spice")
+    parser.add_argument("--gds", type=pathlib.Path, default=ROOT / f"build/gds/{name}.gds")
+    return parser.parse_args()
 
 
 # NETLIST

@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-import argparse
-import pathlib
 from dataclasses import dataclass
 
 import gdstk
 
-from kit import CONT, METAL, POLY, PSD, RING_WIDTH, ROOT, STUB_WIDTH, THICKOX, TRACK_WIDTH, VIA, WELL_MARGIN, Drawing, \
-    Terminal, pack, read_netlist
-
-NETLIST = ROOT / "spice/lshift.spice"
-GDS = ROOT / "build/gds/lshift.gds"
+from kit import CONT, METAL, POLY, PSD, RING_WIDTH, STUB_WIDTH, THICKOX, TRACK_WIDTH, VIA, WELL_MARGIN, \
+    Drawing, Terminal, leaf_arguments, pack, read_netlist
 
 
 @dataclass
@@ -312,10 +307,7 @@ def draw_leaf(name, netlist, rows, gds, height=HEIGHT, port_west=PORT_WEST, port
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("lshift")
     draw_leaf("lshift", arguments.netlist, ROWS, arguments.gds)
 
 

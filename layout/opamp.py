@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-import argparse
 import collections
 
-from kit import ROOT, METAL, VIA, RING_GAP, RING_WIDTH, WELL_MARGIN, TRACK_PITCH, TRACK_WIDTH, STUB_WIDTH, \
-    Drawing, Group, read_netlist, units_of
-
-NETLIST = ROOT / "spice/opamp.spice"
-GDS = ROOT / "build/gds/opamp.gds"
+from kit import METAL, RING_GAP, RING_WIDTH, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA, WELL_MARGIN, Drawing, \
+    Group, leaf_arguments, read_netlist, units_of
 
 # PLACEMENT, bottom row first
 # The sinks and the top mirror are split over two rows each, so both halves of each pair share
@@ -58,10 +54,7 @@ def shields(drawing, terminals, track_y, base):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--gds", default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("opamp")
     ports, devices = read_netlist(arguments.netlist, "opamp")
     drawing = Drawing("opamp")
     mos = {name: device for name, device in devices.items() if device.model != "cap_cmim"}

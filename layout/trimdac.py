@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-import argparse
 import math
-import pathlib
 
-from kit import CONT, METAL, POLY, PSD, RING_GAP, RING_WIDTH, ROOT, THICKOX, TRACK_WIDTH, UNIT_GAP, \
-    WELL_MARGIN, Drawing, Group, Terminal, read_netlist, units_of
-
-NETLIST = ROOT / "spice/trimdac.spice"
-GDS = ROOT / "build/gds/trimdac.gds"
+from kit import CONT, METAL, POLY, PSD, RING_GAP, RING_WIDTH, THICKOX, TRACK_WIDTH, UNIT_GAP, WELL_MARGIN, \
+    Drawing, Group, Terminal, leaf_arguments, read_netlist, units_of
 
 # ARRAY
 # Five columns of nine units hold XMR and XMU0..XMU4, each weight in pairs placed point-symmetric
@@ -179,10 +174,7 @@ def draw_chain(drawing, devices, x0, y0):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
-    parser.add_argument("--gds", type=pathlib.Path, default=GDS)
-    arguments = parser.parse_args()
+    arguments = leaf_arguments("trimdac")
     ports, devices = read_netlist(arguments.netlist, "trimdac")
     drawing = Drawing("trimdac")
     west = EDGE + WELL_MARGIN
