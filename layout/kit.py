@@ -2,7 +2,9 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 import gdstk
@@ -100,9 +102,16 @@ def read_netlist(path, name):
 
 
 # KIT DEVICES
+# The kit's PCell library writes its modules to fixed names in the temporary folder while it loads
+# and removes them again, so two scripts loading it at once break each other (parallel make, or
+# signoff building two fault copies). Each script loads it from a temporary folder of its own.
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+shared_temporary = tempfile.gettempdir()
+tempfile.tempdir = tempfile.mkdtemp(prefix="kit-")
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = shared_temporary
 
 PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos",
          "cap_cmim": "cmim", "rhigh": "rhigh", "rppd": "rppd", "ntap1": "ntap1", "ptap1": "ptap1"}
