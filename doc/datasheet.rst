@@ -105,7 +105,7 @@ EN should rise only once VDD is within its range. The channel has no VDD-good de
 Characteristics
 ---------------
 
-The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c7ca, with the op-amp extracted from its layout and every other block on the schematic with estimated wire loads. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
+The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909def, with every analog leaf extracted from its layout and the kit's buffers from the kit's layout. Estimated wire loads remain on the nets between the leaves. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -120,30 +120,30 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - Source
    * - Transimpedance, 500 kΩ range
      - 1 µA and 4 µA
-     - 395.5
+     - 395.6
      - 499.99
-     - 616.7
+     - 616.6
      - kΩ
      - extracted
    * - Transimpedance, 3.9 MΩ range
      - 0.1 µA and 0.5 µA
-     - 3080
+     - 3081
      - 3900.0
      - 4816
      - kΩ
      - extracted
    * - Gain error against the corner's own branch resistor, 500 kΩ
      -
-     - +0.038
-     - +0.054
-     - +0.082
+     - +0.078
+     - +0.111
+     - +0.168
      - %
      - extracted
    * - Gain error against the corner's own branch resistor, 3.9 MΩ
      -
-     - +0.028
-     - +0.040
-     - +0.044
+     - +0.057
+     - +0.081
+     - +0.113
      - %
      - extracted
    * - Nonlinearity, 500 kΩ
@@ -157,7 +157,7 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - OUT 0.2 V to VDD - 0.2 V
      -
      - 0.0001
-     - 0.0012
+     - 0.0007
      - % FS
      - extracted
    * - IN shift from VREF
@@ -176,22 +176,22 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - extracted
    * - OUT within 1 % after EN
      - 3.9 MΩ, 10 nA to 0.5 µA
-     - 8.7
-     - 14.3
-     - 16.7
+     - 9.0
+     - 15.0
+     - 17.0
      - µs
      - extracted
    * - Range change, OUT within 1 %
      - 0.5 µA, either direction
-     - 12.0
-     - 13.6
-     - 15.7
+     - 11.4
+     - 14.1
+     - 16.0
      - µs
      - extracted
    * - OUT distance from a rail during a range change
      - 0.5 µA
-     - 0.366
-     - 0.410
+     - 0.367
+     - 0.411
      -
      - V
      - extracted
@@ -204,58 +204,58 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - extracted
    * - Phase margin, 500 kΩ loop
      - 10 pF at IN
-     - 68.4
-     - 77.0
-     - 82.2
+     - 68.0
+     - 76.7
+     - 81.9
      - °
      - extracted
    * - Phase margin, 3.9 MΩ loop
      - 10 pF at IN
-     - 62.3
-     - 75.1
-     - 83.5
+     - 60.9
+     - 74.9
+     - 84.1
      - °
      - extracted
    * - Op-amp follower phase margin
      - 20 pF, OUT 0.3 V to VDD - 0.3 V
-     - 73.5
-     - 76.9
-     - 80.2
+     - 72.9
+     - 76.5
+     - 79.8
      - °
      - extracted
    * - Op-amp unity-gain frequency
      - follower, OUT at VDD/2
      - 3.5
-     - 4.9
+     - 5.0
      - 6.6
      - MHz
      - extracted
    * - Op-amp open-loop gain
      - OUT 0.3 V to VDD - 0.3 V
      - 95.3
-     - 108.2
+     - 108.3
      - 111.7
      - dB
      - extracted
    * - Offset before trim, sigma
      - code 16, 20 samples
      -
-     - 0.63
+     - 0.61
      -
      - mV
      - extracted
    * - Offset after production trim
      - 27 °C, tt, 20 samples
-     - -0.50
+     - -0.42
      -
-     - +0.47
+     - +0.44
      - mV
      - extracted
    * - Offset after production trim
      - every corner and temperature, 20 samples
-     - -0.82
+     - -0.59
      -
-     - +0.69
+     - +0.73
      - mV
      - extracted
    * - Trim step
@@ -274,22 +274,22 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
      - extracted
    * - Output noise, 3.9 MΩ
      - 1 Hz to 1 MHz, zero input, 27 °C
-     - 244
-     - 266
-     - 293
+     - 248
+     - 271
+     - 299
      - µV rms
      - extracted
    * - Output noise, 500 kΩ
      - 1 Hz to 1 MHz, zero input
-     - 94
-     - 123
-     - 168
+     - 95
+     - 124
+     - 169
      - µV rms
      - model
    * - VDD rejection at 100 kHz
      - 3.9 MΩ / 500 kΩ
-     - 40.8 / 46.2
-     - 41.1 / 47.0
+     - 40.5 / 50.9
+     - 41.2 / 51.5
      -
      - dB
      - extracted
@@ -303,26 +303,26 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 526c
    * - VDD current, power-down
      - 125 °C
      -
-     - 8.6
-     - 28.3
+     - 13.2
+     - 27.6
      - nA
      - extracted
    * - OUT leakage, power-down
      - 125 °C, OUT from 0 V to VDD
      -
      - 1.1
-     - 2.9
+     - 2.8
      - nA
      - extracted
    * - OUT leakage during a supply ramp in reset
      -
      -
-     - 0.13
-     - 0.88
+     - 0.26
+     - 1.10
      - nA
      - extracted
 
-The wake-up time is set by READY at every corner. OUT settles at least 3.7 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``make crossings`` on commit 7fb388c (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+The wake-up time is set by READY at every corner. OUT settles at least 3.5 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``make crossings`` on commit 7fb388c (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
 
 Sequencer timing
 ----------------
@@ -342,12 +342,12 @@ BREAK, new gate, READY low                  amp_ok high for count   14
 
 READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c). EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
-The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 526c7ca synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
+The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 8909def synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
 
 Curves
 ------
 
-Every curve is drawn by ``make plots`` (``doc/plots.py``) from the waveform files of the signoff run on commit 526c7ca, with the op-amp extracted.
+Every curve is drawn by ``make plots`` (``doc/plots.py``) from the waveform files of the signoff run on commit 8909def, with every leaf extracted.
 
 .. image:: transfer.png
 
@@ -368,7 +368,7 @@ The wake-up below is the run with the latest output settling among the 27 wake r
 Model against transistors
 -------------------------
 
-The model (okasense/model.py) takes the branch resistors and gate resistances, the feedback capacitors, the op-amp's open-loop gain, unity-gain frequency, trim step and input noise from block runs at each corner, then predicts the channel. The model bench compares its transimpedance with short DC runs of the transistor channel in each range, which the model_gain rows hold within 1 %. The other figures are our own and have no row. The table gives model and transistors side by side, both from the signoff run on commit 526c7ca, at each corner's own temperature.
+The model (okasense/model.py) takes the branch resistors and gate resistances, the feedback capacitors, the op-amp's open-loop gain, unity-gain frequency, trim step and input noise from block runs at each corner, then predicts the channel. The model bench compares its transimpedance with short DC runs of the transistor channel in each range, which the model_gain rows hold within 1 %. The other figures are our own and have no row. The table gives model and transistors side by side, both from the signoff run on commit 8909def, at each corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -382,33 +382,33 @@ The model (okasense/model.py) takes the branch resistors and gate resistances, t
      - fast, 125 °C model
      - fast, 125 °C transistors
    * - Transimpedance error against transistors, 500 kΩ / 3.9 MΩ (%)
-     - -0.0004 / -0.0004
+     - -0.0004 / -0.0002
      -
-     - -0.0004 / -0.0005
+     - -0.0006 / -0.0001
      -
-     - 0.0000 / -0.0018
+     - 0.0000 / -0.0008
      -
    * - OUT within 1 % after EN, 10 nA (µs)
-     - 11.8
-     - 8.7
-     - 14.6
-     - 11.8
+     - 11.9
+     - 12.2
+     - 14.7
+     - 11.7
      - 10.4
-     - 14.1
+     - 16.1
    * - OUT within 1 % after EN, 0.25 µA (µs)
-     - 13.2
-     - 14.3
-     - 17.9
-     - 15.7
-     - 14.5
-     - 14.2
-   * - OUT within 1 % after EN, 0.5 µA (µs)
-     - 13.3
-     - 14.6
+     - 13.4
+     - 15.0
      - 18.1
-     - 15.9
+     - 15.0
+     - 14.5
+     - 16.2
+   * - OUT within 1 % after EN, 0.5 µA (µs)
+     - 13.5
+     - 15.2
+     - 18.2
+     - 15.1
      - 14.6
-     - 14.3
+     - 16.6
    * - Wake-up, READY (µs)
      - 20.5
      - 20.5
@@ -417,40 +417,53 @@ The model (okasense/model.py) takes the branch resistors and gate resistances, t
      - 20.5
      - 20.5
    * - Range change, OUT within 1 %, worse direction (µs)
-     - 12.3
+     - 12.5
+     - 14.1
+     - 17.2
+     - 14.1
      - 13.6
-     - 17.0
-     - 14.9
-     - 13.6
-     - 13.3
+     - 15.6
    * - Output noise, 3.9 MΩ, 1 Hz to 1 MHz (µV rms)
-     - 240
-     - 266
+     - 239
+     - 271
      - 188
-     - 244 at 27 °C
+     - 248 at 27 °C
      - 318
-     - 293 at 27 °C
+     - 299 at 27 °C
 
-- Transimpedance agrees within 0.002 % in both ranges at every corner.
-- Settling is modelled as a linear loop from amp_en, with OUT starting at VREF. The loop is second order, from a one-pole op-amp around Rf with Cf and the 10 pF at IN. The transistor channel also kicks OUT at enable and injects the gates' charge, which the model leaves out, so the model reads up to 2.2 µs away from the transistors at 0.25 µA and 0.5 µA, and up to 3.8 µs at 10 nA. At 10 nA the kick dominates the transistor figure.
-- Noise is the thermal noise of the branch through the transimpedance and the op-amp's input noise through the noise gain. The transistor figure is about 11 % higher at tt, where both run at 27 °C, and the model leaves out the sense mirror and the gate capacitance at IN.
+- Transimpedance agrees within 0.001 % in both ranges at every corner.
+- Settling is modelled as a linear loop from amp_en, with OUT starting at VREF. The loop is second order, from a one-pole op-amp around Rf with Cf and the 10 pF at IN. The transistor channel also kicks OUT at enable and injects the gates' charge, which the model leaves out, so the model reads up to 3.1 µs away from the transistors at 0.25 µA and 0.5 µA, and up to 5.7 µs at 10 nA (fast, 125 °C). At 10 nA the kick dominates the transistor figure.
+- Noise is the thermal noise of the branch through the transimpedance and the op-amp's input noise through the noise gain. The transistor figure is about 12 % higher at tt, where both run at 27 °C, and the model leaves out the sense mirror and the gate capacitance at IN.
 
 Offset trim
 -----------
 
-The production trim reads OUT once at zero input, in the 500 kΩ range, at code 16 and 27 °C. It picks the code as 16 minus the reading over the nominal step of 0.906 mV, rounded to the nearest code, and clamps it to 0 to 31. ``make trim-yield`` runs the model of this procedure over 1000 fixed-seed samples and records the yield in ``doc/trim_yield.rst``, beside the trim bench's own 20 samples. On the run of commit 526c7ca, every model sample is within 1 mV at 27 °C and within 2 mV at every corner and temperature. The worst model sample reaches 1.37 mV at fast, 125 °C.
+The production trim reads OUT once at zero input, in the 500 kΩ range, at code 16 and 27 °C. It picks the code as 16 minus the reading over the nominal step of 0.906 mV, rounded to the nearest code, and clamps it to 0 to 31. ``make trim-yield`` runs the model of this procedure over 1000 fixed-seed samples and records the yield in ``doc/trim_yield.rst``, beside the trim bench's own 20 samples. On the run of commit 8909def, every model sample is within 1 mV at 27 °C and within 2 mV at every corner and temperature. The worst model sample reaches 1.33 mV at fast, 125 °C.
 
-Op-amp layout
--------------
+Layout
+------
 
 .. image:: opamp_layout.png
 
-The op-amp cell is 198.5 µm by 193.8 µm, drawn by ``layout/opamp.py`` from the kit's PCells. Every channel bench simulates its extracted netlist. ``signoff run signoff/opamp.toml`` in the CI run of commit 6e25816 found no DRC error, matched 41 devices and 14 ports in LVS, and gave a follower phase margin of 73.5° on that netlist at its worst (fast, -40 °C).
+Every analog leaf is drawn by its own script from the kit's PCells, and every channel bench simulates its extracted netlist. The leaves are not yet assembled into one macro.
+
+========================  ===============  =========
+Leaf                      Size (µm)        Area (µm²)
+========================  ===============  =========
+opamp                     121.4 × 154.3    18,734
+fbank                     38.8 × 380.5     14,756
+bias                      58.0 × 78.6      4,557
+trimdac                   65.8 × 65.1      4,281
+lshift (four)             14.5 × 35.4      513 each
+downshift                 7.3 × 35.4       257
+========================  ===============  =========
+
+The op-amp's inputs leave on its west edge, OUT on its east edge, and the supplies, enable, bias currents and trim nodes on its south edge. The extraction gives inn 50.5 fF and inp 50.0 fF to the tail. ``signoff run`` on commit 8909def found no DRC error and an LVS match in every leaf, and gave a follower phase margin of 72.9° at its worst (fast, -40 °C) with the op-amp, bias and trim DAC extracted.
 
 Not run
 -------
 
-- Only the op-amp is drawn. The bias, trim DAC, feedback bank, level shifters and sequencer cells are simulated from their schematics with estimated wire loads, and the macro has no top-level layout.
+- The leaves are drawn one by one and the channel has no top-level layout yet, so the nets between the leaves carry estimated wire loads. The sequencer's cells are simulated from the kit's SPICE, its output buffers from the kit's layout.
 - Mismatch is run with 20 samples, at the three corners. The 1000-sample trim yield is the model's, not the transistors'.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise with the enables static, and the sequencer's clock is not in them.
 - The 500 kΩ output noise has no transistor run at the corners. The noise bench runs the 3.9 MΩ range at 27 °C only, and its 500 kΩ spectrum is drawn from the same run at 27 °C.

@@ -156,3 +156,4 @@ Leaf layouts
 - fbank: LVS shorted neighbouring strip heads, where an rhigh head in line with the rppd heads had a Metal1 jog to its lane. Those heads now go straight to the channel. The 500 kOhm strips, spread evenly over the column height, landed off the 5 nm grid until each position was snapped.
 - downshift is drawn by the row builder in lshift.py, and make did not rebuild it after lshift.py changed, so one DRC run checked a stale cell. The Makefile now names that dependency.
 - A whole number given as a length to the kit's PCells is read in metres. The netlist reader always gives floats, so no leaf is affected, but a script that passes a literal must write 8.0 and not 8.
+- Two fault copies built at once by ``signoff run signoff/tia.toml`` broke each other: the kit's PCell library writes its modules to fixed names in the temporary folder while it loads and removes them again, and the second build found ``via_stack_code_pre.py`` gone. ``layout/kit.py`` now loads the library from a temporary folder of its own in every script. Four scripts started together then built cleanly four times in a row.

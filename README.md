@@ -4,7 +4,7 @@ okasense_tia is a current-sense transimpedance channel for the housekeeping ADC 
 
 The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
 
-The op-amp is drawn by `layout/opamp.py`, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors.
+Every analog leaf is drawn by its own script in `layout/`, and every channel bench simulates the leaves' extracted netlists. Estimated wire loads remain only on the nets between the leaves, in `spice/tia.spice`, until the leaves are assembled into one macro. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors.
 
 ## Block diagram
 
@@ -23,13 +23,13 @@ The op-amp is drawn by `layout/opamp.py`, and every channel bench simulates its 
 
 | Cell | File | Function |
 |---|---|---|
-| `bias` | spice/bias.spice | Cascode mirrors from IBIAS, currents for the op-amp and trim DAC, parked in power-down |
+| `bias` | spice/bias.spice | Cascode mirrors from IBIAS, currents for the op-amp and trim DAC, parked in power-down; drawn by layout/bias.py |
 | `opamp` | spice/opamp.spice | PMOS-input folded cascode, floating class-AB control, output pair as tri-state switch, cascode Miller compensation into the NMOS folding node; drawn by layout/opamp.py |
-| `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side |
-| `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh), MIM feedback capacitors, gates on the IN side, idle-branch clamps |
-| `lshift` | spice/lshift.spice | 1.2 V to VDD shifter, output low while VDDL is missing |
-| `downshift` | spice/downshift.spice | VDD to 1.2 V shifter that returns amp_en as amp_ok |
-| `tia` | spice/tia.spice | The channel, with estimated wire loads, included by the benches |
+| `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side; drawn by layout/trimdac.py |
+| `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh, branches in spice/fbank_branches.spice), MIM feedback capacitors, gates on the IN side, idle-branch clamps; drawn by layout/fbank.py |
+| `lshift` | spice/lshift.spice | 1.2 V to VDD shifter, output low while VDDL is missing; drawn by layout/lshift.py |
+| `downshift` | spice/downshift.spice | VDD to 1.2 V shifter that returns amp_en as amp_ok; drawn by layout/downshift.py |
+| `tia` | spice/tia.spice | The channel, with estimated wire loads between its leaves, included by the benches |
 | `seq` | rtl/seq.sv | Wake and range sequencer, READY counter |
 
 Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` generates from ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos.
@@ -54,20 +54,61 @@ Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` gener
 
 Current flowing out of IN is positive.
 
-## Op-amp layout
+## Layout
+
+Every analog leaf is drawn by a short script of its own in `layout/`. Each script reads its devices, sizes and nets from the leaf's netlist, places them in rows of the kit's PCells inside guard rings, and draws its own straps. The scripts share `layout/kit.py`, which holds the netlist reader, the PCell import, units, rings, via stacks, channel tracks and pins. `make layout` writes every leaf's GDS to `build/gds/`, and `make plots` draws the pictures below from it with `layout/plot.py`.
+
+| Leaf | Script | Size (µm) | Area (µm²) | Budget (µm²) |
+|---|---|---|---|---|
+| opamp | layout/opamp.py | 121.4 × 154.3 | 18,734 | 25,000 |
+| fbank | layout/fbank.py | 38.8 × 380.5 | 14,756 | 15,000 |
+| bias | layout/bias.py | 58.0 × 78.6 | 4,557 | |
+| trimdac | layout/trimdac.py | 65.8 × 65.1 | 4,281 | |
+| lshift (four in the channel) | layout/lshift.py | 14.5 × 35.4 | 513 | |
+| downshift | layout/downshift.py | 7.3 × 35.4 | 257 | |
+| bias, trimdac and five shifters | | | 11,145 | 12,000 with vddgood |
+
+The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configurations, run on commit 8909def). Together the bias, trim and shifter leaves leave 855 µm² of their shared budget for the VDD-good detector.
+
+### Op-amp
 
 ![Op-amp layout](doc/opamp_layout.png)
 
-The op-amp cell is 198.5 µm by 193.8 µm. `make layout` writes build/gds/opamp.gds from the script, which reads each device's size and nets from spice/opamp.spice, and `make plots` draws the picture above from it. Devices are the kit's PCells, placed in rows, each group in its own guard ring:
+- The input pair is 12 two-finger units a side in ABBA order, with dummies at both ends, in an NWell tied to the tail. The inputs leave west from the top row, each between two tail lines, so that no spine passes them. The extraction gives inn 50.5 fF and inp 50.0 fF to tail.
+- The folding sinks are split over two rows around their diode (ABBA X ABBA over BAABBAABBA), and the top mirror over two rows in cross-coupled ABBA order, so both halves of each pair share the row and column centroids. Every matched device has the same orientation and gate direction.
+- The output PMOS and NMOS sit at the east edge beside OUT, each inside a second ring of the other tie.
+- The two Miller capacitors lie over the sink and mirror rows. Their top plates join on TopMetal1 and go west to the trimb spine, and their bottom plates join on Metal5 and come down to OUT at the east edge, so OUT never reaches the spines.
 
-- The input pair is 12 two-finger units a side in ABBA order, with dummies at both ends, in an NWell tied to the tail.
-- The folding sinks are interdigitated around their diode, with both centroids on the diode, and dummies at the ends. The top mirror is in ABBA order with dummies.
-- Every matched device has the same orientation and gate direction.
-- The output PMOS and NMOS sit at the edge beside OUT, each inside a second ring of the other tie.
-- The two Miller capacitors sit side by side, mirrored about the middle of the cell.
-- Every port is labelled on Metal4 at the bottom edge, and OUT on Metal3 at the east edge.
+| Edge | Ports | Faces |
+|---|---|---|
+| west | inn, inp (Metal3) | IN and VREF |
+| east | out (Metal3) | OUT |
+| south | vdd, vss, en, itail, isink, icasp, icasn, iabp, iabn, trima, trimb (Metal4, about 9 µm apart) | bias, trim DAC, shifters |
 
-`signoff run signoff/opamp.toml` on commit bd69a8e found no DRC error, matched 41 devices and 14 ports in LVS, and extracted 1237 fF of wiring capacitance. The extracted follower margin into 20 pF is 73.5° at its worst (fast, -40 °C), against 75.1° on the schematic. That run's verdict is SIGNOFF OPEN and not PASS. signoff fails a row of an analog configuration while any cell of its bench has no layout, and the op-amp's bench needs bias and trimdac, which stay schematic. The item `pm_opamp_extracted/schematic` simulates the extracted op-amp with those two from their schematics and is met, and the row stays in `signoff/pending` with a reason that starts with 'tool:'.
+### Other leaves
+
+![Feedback bank](doc/fbank_layout.png) ![Bias](doc/bias_layout.png) ![Trim DAC](doc/trimdac_layout.png) ![Level shifter](doc/lshift_layout.png) ![Down-shifter](doc/downshift_layout.png)
+
+- **fbank**: the strips of both branches in one array of 23 columns at 1.32 µm pitch, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch holds 16 columns, its rhigh strips are stacked in two columns and the 500 kΩ chain in three. Cf_lo and Cf_hi sit above the array, and the gates with their logic at the top, next to IN. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
+- **bias**: each output mirror interdigitated with its reference diode over two NMOS rows and one PMOS row, dummies at the row ends, and the cascodes in rows of their own in the same order. The op-amp's currents leave north and ibias, en and the supplies south.
+- **trimdac**: the 14-unit reference and the 31 unit sources in one array of five columns and nine rows, the 1-unit source at the centre and every other weight in pairs placed point-symmetric about it, with a dummy row above and below and a dummy at each row end. The steering switches share one diffusion outside the array. t0 to t4 leave north, outa and outb east.
+- **lshift** and **downshift**: one height each, with vss, vddl and vdd straps across the cell, in on the west edge and out on the east. The lv input inverter sits in its own ring, and the shifter's 5 µm MIM capacitor lies over its PMOS rows.
+
+The leaves' own configuration `signoff/leaves.toml` holds each of them to zero DRC errors, an LVS match and one row on that leaf alone (signoff run on commit 8909def):
+
+| Row | Limit | Extracted | Corners |
+|---|---|---|---|
+| bias_ratio_error | ≤ 3 % | 0.33 % (fast) | tt, slow, fast |
+| trimdac_dnl | ≤ 0.5 step | 0.121 step (sample 7) | tt, 20 mismatch samples |
+| in_leakage | ≤ 200 pA | 164 pA | fast (ff, 3.6 V, 125 °C), each range, OUT 0.2 V to VDD - 0.2 V |
+| lshift_delay | ≤ 100 ns | 3.2 ns (slow) | slow, fast |
+| lshift_static | ≤ 10 nA | 5.0 nA (fast) | slow, fast |
+| downshift_delay | ≤ 100 ns | 6.3 ns (slow) | slow, fast |
+| downshift_static | ≤ 10 nA | 0.23 nA (fast) | slow, fast |
+
+The bias row holds each output at one voltage from the op-amp's operating point at tt. At slow the op-amp holds iabp near 0.64 V instead of 1.2 V, which the row does not cover. The trim DAC's end dummies are 1 µm long against the units' 10 µm. Each unit has its own diffusion, so an end dummy only repeats the neighbouring gate edge.
+
+`signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.9° into 20 pF at its worst (signoff run on commit 8909def).
 
 ## Model
 
@@ -92,41 +133,41 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Results
 
-The extracted column comes from `signoff run signoff/tia.toml` on commit 526c7ca (2026-12-23), with the op-amp extracted from its layout and the other blocks on the schematic with estimated wire loads. The schematic column comes from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. No circuit or bench deck other than the model's changed between the two. Both were taken at the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples. The verdict was SIGNOFF PASS, and every row is met.
+The column with every leaf extracted comes from `signoff run signoff/tia.toml` on commit 8909def, with every analog leaf extracted from its layout, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. That run's fault check failed on one planted fault whose copy did not build, because two fault copies loaded the kit's PCell library at once (`doc/failures.rst`). The fix is in commit 5356101, and the CI run on commit {CICOMMIT} gave {CIVERDICT}. The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
 
-| Row | Limit | Schematic | Extracted op-amp | Worst corner (extracted) |
-|---|---|---|---|---|
-| transimpedance_500k | 490 to 510 kΩ | 499.99 kΩ | 499.99 kΩ | tt |
-| transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | 3900.0 kΩ | tt |
-| conversion_error_500k | ±0.5 % | +0.082 % | +0.082 % | fast |
-| conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | fast |
-| wake | ≤ 25 µs | 20.5 µs | 20.5 µs | every corner, READY-limited |
-| range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | slow, 125 °C |
-| range_rail_margin | ≥ 0.3 V | 0.367 V | 0.366 V | fast, 125 °C |
-| offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | tt, sample 5 |
-| offset_trimmed | ±2 mV | 0.874 mV | -0.817 mV | slow, 125 °C, sample 2 |
-| offset_sigma_untrimmed (reported) | none | 0.580 mV | 0.630 mV | tt |
-| trim_span_up | ≥ 9 mV | 10.87 mV | 10.87 mV | fast, -40 °C |
-| trim_span_down | ≥ 9 mV | 11.59 mV | 11.59 mV | fast, -40 °C |
-| pm_opamp | ≥ 55° | 75.1° | 73.5° | fast, -40 °C |
-| pm_tia_500k | ≥ 55° | 68.7° | 68.4° | fast, 125 °C |
-| pm_tia_3m9 | ≥ 55° | 61.9° | 62.3° | fast, 125 °C |
-| linearity_500k | ≤ 0.2 % FS | 0.0001 % FS | 0.0001 % FS | fast, 125 °C |
-| pd_supply_current | ≤ 200 nA | 29.5 nA | 28.3 nA | fast, 125 °C |
-| pd_output_leakage | ≤ 10 nA | 3.27 nA | 2.90 nA | fast, 125 °C |
-| active_supply_current | ≤ 360 µA | 142.5 µA | 142.4 µA | tt, 3.9 MΩ range at 0.7 µA |
-| startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | fast |
-| noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | fast, 27 °C |
-| psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | fast |
-| model_gain_500k | ±1 % | -0.0004 % | -0.0004 % | slow |
-| model_gain_3m9 | ±1 % | -0.0018 % | -0.0018 % | fast |
-| sequencer_bench | 0 failures | | 0 | no corner |
-| sequencer_reset | 0 unknown outputs | | 0 | no corner |
-| flow_setup_slack | ≥ 0 ns | | 18.877 ns | slow and fast Liberty |
-| flow_hold_slack | ≥ 0 ns | | 0.125 ns | slow and fast Liberty |
-| flow_route_violations | 0 | | 0 | |
+| Row | Limit | Schematic | Op-amp extracted | Every leaf extracted | Worst corner (every leaf) |
+|---|---|---|---|---|---|
+| transimpedance_500k | 490 to 510 kΩ | 499.99 kΩ | 499.99 kΩ | 499.99 kΩ | tt |
+| transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | 3900.0 kΩ | 3900.0 kΩ | tt |
+| conversion_error_500k | ±0.5 % | +0.082 % | +0.082 % | +0.168 % | fast |
+| conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | +0.113 % | fast |
+| wake | ≤ 25 µs | 20.5 µs | 20.5 µs | 20.5 µs | every corner, READY-limited |
+| range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | 16.0 µs | slow, 125 °C |
+| range_rail_margin | ≥ 0.3 V | 0.367 V | 0.366 V | 0.367 V | fast, 125 °C |
+| offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | 0.443 mV | tt, sample 10 |
+| offset_trimmed | ±2 mV | 0.874 mV | -0.817 mV | 0.725 mV | fast, 125 °C, sample 10 |
+| offset_sigma_untrimmed (reported) | none | 0.580 mV | 0.630 mV | 0.607 mV | tt |
+| trim_span_up | ≥ 9 mV | 10.87 mV | 10.87 mV | 10.87 mV | fast, -40 °C |
+| trim_span_down | ≥ 9 mV | 11.59 mV | 11.59 mV | 11.59 mV | fast, -40 °C |
+| pm_opamp | ≥ 55° | 75.1° | 73.5° | 72.9° | fast, -40 °C |
+| pm_tia_500k | ≥ 55° | 68.7° | 68.4° | 68.0° | fast, 125 °C |
+| pm_tia_3m9 | ≥ 55° | 61.9° | 62.3° | 60.9° | fast, 125 °C |
+| linearity_500k | ≤ 0.2 % FS | 0.0001 % FS | 0.0001 % FS | 0.0002 % FS | fast, 125 °C |
+| pd_supply_current | ≤ 200 nA | 29.5 nA | 28.3 nA | 27.6 nA | fast, 125 °C |
+| pd_output_leakage | ≤ 10 nA | 3.27 nA | 2.90 nA | 2.84 nA | fast, 125 °C |
+| active_supply_current | ≤ 360 µA | 142.5 µA | 142.4 µA | 142.4 µA | tt, 3.9 MΩ range at 0.7 µA |
+| startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | 1.10 nA | fast |
+| noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | 299 µV rms | fast, 27 °C |
+| psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | 40.5 dB | fast |
+| model_gain_500k | ±1 % | -0.0004 % | -0.0004 % | -0.0006 % | slow |
+| model_gain_3m9 | ±1 % | -0.0018 % | -0.0018 % | -0.0008 % | fast |
+| sequencer_bench | 0 failures |  | 0 | 0 | no corner |
+| sequencer_reset | 0 unknown outputs |  | 0 | 0 | no corner |
+| flow_setup_slack | ≥ 0 ns |  | 18.877 ns | 18.877 ns | slow and fast Liberty |
+| flow_hold_slack | ≥ 0 ns |  | 0.125 ns | 0.125 ns | slow and fast Liberty |
+| flow_route_violations | 0 |  | 0 | 0 |  |
 
-The raw offset sigma rose from 0.58 mV to 0.63 mV with the op-amp extracted. Over the 27 wake runs OUT settles within 16.7 µs of EN, and READY rises at 20.5 µs. The PSRR row was met on the third of three recorded attempts on the op-amp, which moved both Miller capacitors to the NMOS folding node (`doc/failures.rst`). With the op-amp extracted it keeps 0.8 dB of margin.
+The raw offset sigma is 0.61 mV with every leaf extracted. Over the 27 wake runs OUT settles within 17.0 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.5 dB at fast, 41.2 dB at tt and 42.2 dB at slow, so the 46 dB aim is not met, and the row keeps 0.5 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
 
 Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
 
@@ -138,9 +179,10 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Trim DAC reference diode drawn at half the unit length, so every unit carries half its current | tests/faults/trimdac_short_reference.patch | trim_span_up in signoff/tia.toml |
-| Guard-ring contacts of the op-amp layout at half their pitch | tests/faults/layout_ring_contact_pitch.patch | drc in signoff/opamp.toml |
-| One rppd strip of the 500 kΩ branch at a tenth of its length, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
+| Trim DAC reference diode at half the unit length in the netlist, which the layout script then draws, so every unit carries half its current | tests/faults/trimdac_short_reference.patch | trim_span_up in signoff/tia.toml |
+| Guard-ring contacts that layout/kit.py draws at half their pitch | tests/faults/layout_ring_contact_pitch.patch | drc in signoff/opamp.toml |
+| Drain straps of the trim DAC array stopping one row short, so the top row of units is left open | tests/faults/trimdac_top_row_straps.patch | lvs in signoff/leaves.toml |
+| One rppd strip of the 500 kΩ branch at a tenth of its length, drawn so by the bank's script, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
 | READY taken straight from its register, so it no longer falls when RANGE changes | tests/faults/seq_ready_ungated.patch | sequencer_bench in signoff/tia.toml |
 
 ## Running it
@@ -153,7 +195,7 @@ The project needs these tools on the machine:
 - The IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout, Magic and Netgen, which signoff runs for DRC, LVS and extraction.
 - Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and jq, for the sequencer's flow.
-- Python 3 with the packages in `requirements.txt`, among them gdstk and the klayout module for the layout script, cocotb for the sequencer bench and matplotlib for the datasheet's curves.
+- Python 3 with the packages in `requirements.txt`, among them gdstk and the klayout module for the layout scripts, cocotb for the sequencer bench and matplotlib for the datasheet's curves.
 
 Set up and run the whole sign-off, then the tests:
 
@@ -162,7 +204,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes the op-amp's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, and `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/opamp.toml opamp` checks the layout against the schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on both configurations, which took 11 min 41 s on 8 cores in a clean clone with an empty HOME (commit 6e25816).
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, and `make signoff CONFIG=signoff/leaves.toml` that of the other leaves. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the three configurations, which took {CITIME} on 8 cores in a clean clone with an empty HOME (commit {CICOMMIT}). Most of it is the channel configuration, whose benches simulate every leaf as drawn: one unit or finger is one device there, so the trim DAC alone has 149 devices where its schematic has 35 instances.
 
 ## Benches
 
