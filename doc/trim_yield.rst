@@ -1,7 +1,7 @@
 Trim yield
 ==========
 
-Written by ``make trim-yield`` (tools/trim_yield.py) on 2026-12-23, on commit 89ab188 (with uncommitted changes), from the signoff run in ``build/wip/run_tia_8909def``. Do not edit by hand.
+Written by ``make trim-yield`` (tools/trim_yield.py) on 2026-12-23, on commit 524461b (clean), from the signoff run in ``build/wip/run_tia_8909def``. Do not edit by hand.
 
 The model figures are the model's, over 1000 samples drawn with seed 1. The transistor figures are the trim bench's own mismatch samples, on the same run.
 
