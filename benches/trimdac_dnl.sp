@@ -1,5 +1,6 @@
 trimdac_dnl: step between adjacent codes of the trim DAC
-.include benches/lib/trim_code.inc
+.include benches/lib/sense.inc
+.include benches/lib/trim_pins.inc
 .param code=0
 
 * SUPPLY AND REFERENCE
@@ -9,7 +10,7 @@ iiref iref 0 1.25u
 
 * DAC
 * Both outputs sit at the op-amp's folding nodes, 0.3 V above VSS.
-xdac vdd 0 t0 t1 t2 t3 t4 iref outa outb trimdac
+xdac vdd 0 trim0 trim1 trim2 trim3 trim4 iref outa outb trimdac
 vouta outa 0 0.3
 voutb outb 0 0.3
 

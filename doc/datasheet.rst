@@ -458,15 +458,16 @@ lshift (four)             14.5 × 35.4      513 each
 downshift                 7.3 × 35.4       257
 ========================  ===============  =========
 
-The op-amp's inputs leave on its west edge, OUT on its east edge, and the supplies, enable, bias currents and trim nodes on its south edge. The extraction gives inn 50.5 fF and inp 50.0 fF to the tail. ``signoff run`` on commit 8909def found no DRC error and an LVS match in every leaf, and gave a follower phase margin of 72.9° at its worst (fast, -40 °C) with the op-amp, bias and trim DAC extracted.
+The op-amp's inputs leave on its west edge, OUT on its east edge, and the supplies, enable, bias currents and trim nodes on its south edge. The extraction gives inn 50.5 fF and inp 50.0 fF to the tail (``signoff extract`` on commit 8909def). ``signoff run`` on commit 8909def found no DRC error and an LVS match in every leaf, and gave a follower phase margin of 72.9° at its worst (fast, -40 °C) with the op-amp, bias and trim DAC extracted.
 
 Not run
 -------
 
+- The bias row holds each output at one voltage from the op-amp's operating point at tt, so iabp's 0.64 V at slow is not covered. The trim DAC's step error runs at tt, 27 °C only, where signoff draws its mismatch samples.
 - The leaves are drawn one by one and the channel has no top-level layout yet, so the nets between the leaves carry estimated wire loads. The sequencer's cells are simulated from the kit's SPICE, its output buffers from the kit's layout.
 - Mismatch is run with 20 samples, at the three corners. The 1000-sample trim yield is the model's, not the transistors'.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise with the enables static, and the sequencer's clock is not in them.
 - The 500 kΩ output noise has no transistor run at the corners. The noise bench runs the 3.9 MΩ range at 27 °C only, and its 500 kΩ spectrum is drawn from the same run at 27 °C.
-- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI.
+- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI. They were last run on commit 7fb388c, with only the op-amp drawn and the range gates at their earlier widths, and not again with every leaf drawn.
 - There is no VDD-good detector. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 14 µs count can let READY rise before the analog part is fully powered. This stays open in ``signoff/pending``.
 - The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck.

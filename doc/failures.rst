@@ -123,14 +123,14 @@ Supply rejection lost 3 dB when the op-amp was drawn
 
 - Seen in the psrr bench with the op-amp extracted from its first layout: 40.8 dB at fast in the 3.9 MOhm range, against 44.0 dB on the schematic (signoff run, commit bd69a8e).
 - Cause: split runs of the psrr deck at fast, each with a copy of the extracted op-amp netlist from which one group of wiring capacitances was removed, gave 44.3 dB with none of them, 43.7 dB with those of inn and inp removed, and 43.1 dB with the 1.1 fF from en to inn alone removed. en is the op-amp's enable at the VDD level, so it carries the full ripple onto IN. Its Metal4 spine ran beside the input's spine in the old layout. Removing the capacitances of gp, gn, trimb, ta, tb or the capacitor straps moved the figure by less than 0.2 dB.
-- Fix: in the compacted layout the inputs leave west from the top row, each between two tail lines, and no spine passes them. en runs only in the bottom row. The extracted op-amp reads 43.4 dB at fast, 44.6 dB at slow and 43.8 dB at tt with the other leaves on their schematics (``signoff sim signoff/tia.toml psrr``, before the gate change below). The extraction gives 0.0 fF from en to inn.
+- Fix: in the compacted layout the inputs leave west from the top row, each between two tail lines, and no spine passes them. en runs only in the bottom row. The extracted op-amp reads 43.4 dB at fast, 44.6 dB at slow and 43.8 dB at tt with the other leaves on their schematics (``signoff sim signoff/tia.toml psrr`` on commit d3316a2, before the gate change below). The extraction gives 0.0 fF from en to inn.
 
 Supply ripple through the selected range gate
 ---------------------------------------------
 
 - Seen in split runs of the psrr deck at fast on the schematic: with the four level shifters on a quiet copy of VDD the 3.9 MOhm range read 55.9 dB instead of 44.0 dB, and with only the hi shifter on it, 56.3 dB. With the gate of xgatehin alone tied to a quiet 3.6 V, it read 56.3 dB.
 - Cause: the selected transmission gate's NMOS has VDD on its gate, and its channel couples the ripple straight into IN, about 2.5 fF for a 1 um by 0.45 um device. The 3.9 MOhm range has almost 3 MOhm of feedback impedance at 100 kHz, so that alone sets about -47 dB.
-- Fix: xgatehin from 1 um to 0.5 um, which puts its on-resistance at 0.12 % of the branch at fast, 125 C (3.8 kOhm). With the op-amp extracted and the other leaves on their schematics the row read 47.6 dB at tt, 46.8 dB at slow and 47.4 dB at fast, so it reached the 46 dB aim at every corner (``signoff sim`` of the psrr bench on a copy of the netlist). This was the second of three attempts at 46 dB, the first being the layout fix above. The 500 kOhm gate was halved in the same change, for the leakage below.
+- Fix: xgatehin from 1 um to 0.5 um, which puts its on-resistance at 0.12 % of the branch at fast, 125 C (3.8 kOhm). With the op-amp extracted and the other leaves on their schematics the row read 47.6 dB at tt, 46.8 dB at slow and 47.4 dB at fast, so it reached the 46 dB aim at every corner (``signoff sim`` of the psrr bench on commit d3316a2 with a copy of the changed netlist). This was the second of three attempts at 46 dB, the first being the layout fix above. The 500 kOhm gate was halved in the same change, for the leakage below.
 
 Supply rejection lost again when the bank was drawn
 ---------------------------------------------------
@@ -145,7 +145,7 @@ IN leakage of the feedback bank over 200 pA at fast, 125 C
 
 - Seen in the bank_leakage bench of the drawn bank: 290 pA at fast in the 3.9 MOhm range (285 pA on the schematic), against 200 pA. The offset budget carries 200 pA of leakage into IN.
 - Cause: the idle 500 kOhm gate (xgatelon, 5.6 um, two fingers) has its branch clamped to VSS and IN at 0.2 V on its other side, so it conducts about 236 pA below threshold. A copy with that gate at 0.3 um read 49 pA.
-- Fix: xgatelon from 5.6 um to 2.8 um, with the same two fingers. Its on-resistance is 0.17 % of the branch at fast, 125 C (667 Ohm), and both rppd lengths were trimmed (73.64 um to 73.57 um, 287.6 um to 287.4 um) so that the branches stay at 500.0 kOhm and 3900 kOhm at tt, 27 C with their gates. The schematic bank then reads 159 pA at fast (``signoff sim`` of the bank_leakage bench on a copy of the netlist). Doubling both W and L instead gave 137 pA but four times the gate area, which the supply rejection of the 500 kOhm range cannot afford.
+- Fix: xgatelon from 5.6 um to 2.8 um, with the same two fingers. Its on-resistance is 0.17 % of the branch at fast, 125 C (667 Ohm), and both rppd lengths were trimmed (73.64 um to 73.57 um, 287.6 um to 287.4 um) so that the branches stay at 500.0 kOhm and 3900 kOhm at tt, 27 C with their gates. The schematic bank then reads 159 pA at fast (``signoff sim`` of the bank_leakage bench on commit d3316a2 with a copy of the changed netlist), and the drawn bank 164 pA (signoff run of the leaves on commit 8909def). Doubling both W and L instead gave 137 pA but four times the gate area, which the supply rejection of the 500 kOhm range cannot afford.
 
 Leaf layouts
 ------------
@@ -156,4 +156,4 @@ Leaf layouts
 - fbank: LVS shorted neighbouring strip heads, where an rhigh head in line with the rppd heads had a Metal1 jog to its lane. Those heads now go straight to the channel. The 500 kOhm strips, spread evenly over the column height, landed off the 5 nm grid until each position was snapped.
 - downshift is drawn by the row builder in lshift.py, and make did not rebuild it after lshift.py changed, so one DRC run checked a stale cell. The Makefile now names that dependency.
 - A whole number given as a length to the kit's PCells is read in metres. The netlist reader always gives floats, so no leaf is affected, but a script that passes a literal must write 8.0 and not 8.
-- Two fault copies built at once by ``signoff run signoff/tia.toml`` broke each other: the kit's PCell library writes its modules to fixed names in the temporary folder while it loads and removes them again, and the second build found ``via_stack_code_pre.py`` gone. ``layout/kit.py`` now loads the library from a temporary folder of its own in every script. Four scripts started together then built cleanly four times in a row.
+- Two fault copies built at once by ``signoff run signoff/tia.toml`` broke each other: the kit's PCell library writes its modules to fixed names in the temporary folder while it loads and removes them again, and the second build found ``via_stack_code_pre.py`` gone. ``layout/kit.py`` now loads the library from a temporary folder of its own in every script. Four scripts started together then built cleanly four times in a row (by hand, on the change of commit 5356101), and the three fault copies of the CI run on commit 925a98c all built.

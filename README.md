@@ -74,7 +74,7 @@ The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configura
 
 ![Op-amp layout](doc/opamp_layout.png)
 
-- The input pair is 12 two-finger units a side in ABBA order, with dummies at both ends, in an NWell tied to the tail. The inputs leave west from the top row, each between two tail lines, so that no spine passes them. The extraction gives inn 50.5 fF and inp 50.0 fF to tail.
+- The input pair is 12 two-finger units a side in ABBA order, with dummies at both ends, in an NWell tied to the tail. The inputs leave west from the top row, each between two tail lines, so that no spine passes them. The extraction gives inn 50.5 fF and inp 50.0 fF to tail (`signoff extract signoff/opamp.toml opamp` on commit 8909def).
 - The folding sinks are split over two rows around their diode (ABBA X ABBA over BAABBAABBA), and the top mirror over two rows in cross-coupled ABBA order, so both halves of each pair share the row and column centroids. Every matched device has the same orientation and gate direction.
 - The output PMOS and NMOS sit at the east edge beside OUT, each inside a second ring of the other tie.
 - The two Miller capacitors lie over the sink and mirror rows. Their top plates join on TopMetal1 and go west to the trimb spine, and their bottom plates join on Metal5 and come down to OUT at the east edge, so OUT never reaches the spines.
@@ -173,7 +173,7 @@ Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA,
 
 ### Corner crossings
 
-Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit 7fb388c, with the op-amp extracted and the 14-count READY. Every row was met at every crossing. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
+Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit 7fb388c, with the op-amp extracted and the 14-count READY. Every row was met at every crossing. The crossings have not been rerun since every leaf was drawn and the range gates halved. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
 
 ### Planted faults
 
