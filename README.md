@@ -106,7 +106,7 @@ The leaves' own configuration `signoff/leaves.toml` holds each of them to zero D
 | downshift_delay | ≤ 100 ns | 6.3 ns (slow) | slow, fast |
 | downshift_static | ≤ 10 nA | 0.23 nA (fast) | slow, fast |
 
-The bias row holds each output at one voltage from the op-amp's operating point at tt. At slow the op-amp holds iabp near 0.64 V instead of 1.2 V, which the row does not cover. The trim DAC's end dummies are 1 µm long against the units' 10 µm. Each unit has its own diffusion, so an end dummy only repeats the neighbouring gate edge.
+The trim DAC row read the same 0.121 step again on commit 701b63c, after its bench got 1 kΩ sources on the trim pins. The bias row holds each output at one voltage from the op-amp's operating point at tt. At slow the op-amp holds iabp near 0.64 V instead of 1.2 V, which the row does not cover. The trim DAC's end dummies are 1 µm long against the units' 10 µm. Each unit has its own diffusion, so an end dummy only repeats the neighbouring gate edge.
 
 `signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.9° into 20 pF at its worst (signoff run on commit 8909def).
 
