@@ -123,19 +123,19 @@ Supply rejection lost 3 dB when the op-amp was drawn
 
 - Seen in the psrr bench with the op-amp extracted from its first layout: 40.8 dB at fast in the 3.9 MOhm range, against 44.0 dB on the schematic (signoff run, commit bd69a8e).
 - Cause: split runs of the psrr deck at fast, each with a copy of the extracted op-amp netlist from which one group of wiring capacitances was removed, gave 44.3 dB with none of them, 43.7 dB with those of inn and inp removed, and 43.1 dB with the 1.1 fF from en to inn alone removed. en is the op-amp's enable at the VDD level, so it carries the full ripple onto IN. Its Metal4 spine ran beside the input's spine in the old layout. Removing the capacitances of gp, gn, trimb, ta, tb or the capacitor straps moved the figure by less than 0.2 dB.
-- Fix: in the compacted layout the inputs leave west from the top row, each between two tail lines, and no spine passes them. en runs only in the bottom row. The extracted op-amp reads 43.4 dB at fast, 44.6 dB at slow and 43.8 dB at tt with the other leaves on their schematics (``signoff sim signoff/tia.toml psrr`` on commit d3316a2, before the gate change below). The extraction gives 0.0 fF from en to inn.
+- Fix: in the compacted layout the inputs leave west from the top row, each between two tail lines, and no spine passes them. en runs only in the bottom row. The extracted op-amp reads 43.4 dB at fast, 44.6 dB at slow and 43.8 dB at tt with the other leaves on their schematics (``signoff sim signoff/tia.toml psrr`` on commit d3316a2, before the gate change below). The extraction of that commit gives 0.0 fF from en to inn.
 
 Supply ripple through the selected range gate
 ---------------------------------------------
 
-- Seen in split runs of the psrr deck at fast on the schematic: with the four level shifters on a quiet copy of VDD the 3.9 MOhm range read 55.9 dB instead of 44.0 dB, and with only the hi shifter on it, 56.3 dB. With the gate of xgatehin alone tied to a quiet 3.6 V, it read 56.3 dB.
+- Seen in split runs of the psrr deck at fast on the schematic of commit d3316a2: with the four level shifters on a quiet copy of VDD the 3.9 MOhm range read 55.9 dB instead of 44.0 dB, and with only the hi shifter on it, 56.3 dB. With the gate of xgatehin alone tied to a quiet 3.6 V, it read 56.3 dB.
 - Cause: the selected transmission gate's NMOS has VDD on its gate, and its channel couples the ripple straight into IN, about 2.5 fF for a 1 um by 0.45 um device. The 3.9 MOhm range has almost 3 MOhm of feedback impedance at 100 kHz, so that alone sets about -47 dB.
 - Fix: xgatehin from 1 um to 0.5 um, which puts its on-resistance at 0.12 % of the branch at fast, 125 C (3.8 kOhm). With the op-amp extracted and the other leaves on their schematics the row read 47.6 dB at tt, 46.8 dB at slow and 47.4 dB at fast, so it reached the 46 dB aim at every corner (``signoff sim`` of the psrr bench on commit d3316a2 with a copy of the changed netlist). This was the second of three attempts at 46 dB, the first being the layout fix above. The 500 kOhm gate was halved in the same change, for the leakage below.
 
 Supply rejection lost again when the bank was drawn
 ---------------------------------------------------
 
-- Seen in the psrr bench with the op-amp and the first drawn bank extracted: 31.8 dB at tt in the 3.9 MOhm range, against 47.7 dB with the bank on its schematic.
+- Seen in the psrr bench with the op-amp and the first drawn bank extracted: 31.8 dB at tt in the 3.9 MOhm range, against 47.7 dB with the bank on its schematic (``signoff sim`` of a scratch configuration on the tree of commit d3316a2 with the bank's first script, which was not committed).
 - Cause: split runs at fast, on copies of the extracted bank, brought the row back to 47.7 dB once every capacitance from a net at VDD level (vdd, the selects and their complements, en) to IN or a branch node was removed. The largest were 4.7 fF from IN's spine to the VDD spine beside it, and about 1 fF from each gate's select stub to the IN stubs running next to it.
 - Fix, the third attempt: IN and the branch nodes keep to the east edge over the gates, with VSS spines on either side, and the nets at VDD level keep west of the gates. Each gate's poly strap lies under its device, so the selects leave downwards and IN and the branches upwards, and in each channel the quiet tracks come first, under a VSS track. IN now sees 0.02 fF to 0.08 fF from each select and 0.49 fF from vdd, and the branches about 1 fF from vdd. With the op-amp and the bank drawn the row reads 42.1 dB at fast, and with every leaf drawn 40.5 dB at fast, 41.2 dB at tt and 42.2 dB at slow (``signoff sim signoff/tia.toml psrr`` on commit cdf6c05).
 - The row stays above the specification's 40 dB stretch limit but under the 46 dB aim. Split runs put the rest on the branch nodes' remaining coupling to vdd (removing it alone gives 46.2 dB at fast) and about 1 dB each on the drawn bias and trim leaves. The three attempts are spent, so the 46 dB aim stays unmet with every leaf drawn.
@@ -143,8 +143,8 @@ Supply rejection lost again when the bank was drawn
 IN leakage of the feedback bank over 200 pA at fast, 125 C
 -----------------------------------------------------------
 
-- Seen in the bank_leakage bench of the drawn bank: 290 pA at fast in the 3.9 MOhm range (285 pA on the schematic), against 200 pA. The offset budget carries 200 pA of leakage into IN.
-- Cause: the idle 500 kOhm gate (xgatelon, 5.6 um, two fingers) has its branch clamped to VSS and IN at 0.2 V on its other side, so it conducts about 236 pA below threshold. A copy with that gate at 0.3 um read 49 pA.
+- Seen in the bank_leakage bench of the first drawn bank: 290 pA at fast in the 3.9 MOhm range (285 pA on the schematic), against 200 pA (``signoff sim`` on the tree of commit d3316a2 with the bank's first script, which was not committed). The offset budget carries 200 pA of leakage into IN.
+- Cause: the idle 500 kOhm gate (xgatelon, 5.6 um, two fingers) has its branch clamped to VSS and IN at 0.2 V on its other side, so it conducts about 236 pA below threshold. A copy of the netlist with that gate at 0.3 um read 49 pA in the same bench.
 - Fix: xgatelon from 5.6 um to 2.8 um, with the same two fingers. Its on-resistance is 0.17 % of the branch at fast, 125 C (667 Ohm), and both rppd lengths were trimmed (73.64 um to 73.57 um, 287.6 um to 287.4 um) so that the branches stay at 500.0 kOhm and 3900 kOhm at tt, 27 C with their gates. The schematic bank then reads 159 pA at fast (``signoff sim`` of the bank_leakage bench on commit d3316a2 with a copy of the changed netlist), and the drawn bank 164 pA (signoff run of the leaves on commit 8909def). Doubling both W and L instead gave 137 pA but four times the gate area, which the supply rejection of the 500 kOhm range cannot afford.
 
 Leaf layouts
