@@ -133,7 +133,7 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Results
 
-The column with every leaf extracted comes from `signoff run signoff/tia.toml` on commit 8909def, with every analog leaf extracted from its layout, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. That run's fault check failed on one planted fault whose copy did not build, because two fault copies loaded the kit's PCell library at once (`doc/failures.rst`). The fix is in commit 5356101, and the CI run on commit 925a98c gave SIGNOFF PASS on all three configurations. The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
+The column with every leaf extracted comes from `signoff run signoff/tia.toml` on commit 8909def, with every analog leaf extracted from its layout, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. That run's fault check failed on one planted fault whose copy did not build, because two fault copies loaded the kit's PCell library at once (`doc/failures.rst`). The fix is in commit 5356101, and the CI runs on commits 925a98c and 79b3cdb gave SIGNOFF PASS on all three configurations. The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
 
 | Row | Limit | Schematic | Op-amp extracted | Every leaf extracted | Worst corner (every leaf) |
 |---|---|---|---|---|---|
@@ -204,7 +204,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, and `make signoff CONFIG=signoff/leaves.toml` that of the other leaves. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the three configurations, which took 40 min 38 s on 8 cores in a clean clone with an empty HOME (commit 925a98c). Most of it is the channel configuration. Its benches simulate every leaf as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, and `make signoff CONFIG=signoff/leaves.toml` that of the other leaves. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the three configurations, which took 39 min 42 s on 8 cores in a clean clone with an empty HOME (commit 79b3cdb). Most of it is the channel configuration. Its benches simulate every leaf as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
