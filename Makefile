@@ -4,7 +4,7 @@ BENCH ?= convert
 CORNER ?= tt
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all rtl gmid test signoff sim crossings trim-yield lock clean layout plots
+.PHONY: all rtl gmid test signoff sim crossings trim-yield nodesets lock clean layout plots
 
 all: rtl layout
 
@@ -53,6 +53,12 @@ sim: all
 # Run by hand before the corners count as closed. CI runs only signoff/*.toml.
 crossings: all
 	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT)
+
+# NODESETS
+# Operating points of the extracted channel written as benches/lib/nodesets.inc, which is
+# committed. Rerun after a leaf changes.
+nodesets: all
+	$(PYTHON) tools/nodesets.py
 
 # TRIM YIELD
 # The model over 1000 samples, beside the trim bench's own samples, from the last signoff run.

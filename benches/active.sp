@@ -23,12 +23,15 @@ xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(ready)
-tran 20n 85u
+tran 0.1u 85u
 meas tran ready_lo avg v(ready) from=40u to=45u
 meas tran ready_hi avg v(ready) from=80u to=85u
 meas tran idd_lo avg i(vdd) from=40u to=45u

@@ -19,6 +19,9 @@ visink isink 0 0.8
 vicasn icasn 0 1.2
 viabn iabn 0 1.75
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 save i(vitail) i(vicasp) i(viabp) i(vidac) i(visink) i(vicasn) i(viabn)

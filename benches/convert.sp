@@ -33,10 +33,13 @@ vrephi_a rephi_a 0 1.2
 vrephi_b rephi_b 0 0.2
 xrephi rephi_a rephi_b 0 fbank_r3m9
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 save v(out) v(in) v(xdut.xfeedback.branchlo) v(xdut.xfeedback.branchhi) i(vsense) i(vreplo_b) i(vrephi_b)
-tran 20n 130u
+tran 0.1u 130u
 meas tran out_lo1 avg v(out) from=37u to=40u
 meas tran out_lo2 avg v(out) from=57u to=60u
 meas tran out_hi1 avg v(out) from=99u to=102u

@@ -14,6 +14,8 @@ xsel_hi sel_hi 0 static_pin
 * Two current sources overdrive the select pins through their 1 kOhm, so the
 * first sweep runs on exactly the netlist above (the sources are open at 0 A).
 .param sweep_3m9=0
+.param range_hi={sweep_3m9}
+.include benches/lib/nodesets.inc
 iforce_lo sel_lo 0 {sweep_3m9*vddl/1e3}
 iforce_hi 0 sel_hi {sweep_3m9*vddl/1e3}
 
@@ -28,16 +30,19 @@ xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsense)
-dc iref 0 10u 25n
+dc iref 0 10u 50n
 wrdata linearity.txt i(vsense) v(out)
 alterparam sweep_3m9=1
 reset
-dc iref 0 1.2u 3n
+dc iref 0 1.2u 6n
 wrdata linearity_3m9.txt i(vsense) v(out)
 .endc
 .end

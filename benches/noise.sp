@@ -14,6 +14,8 @@ xsel_hi sel_hi high static_pin
 * Two current sources overdrive the select pins through their 1 kOhm, so the
 * integrated figure comes from exactly the netlist above (the sources are open at 0 A).
 .param spectrum_500k=0
+.param range_hi={1-spectrum_500k}
+.include benches/lib/nodesets.inc
 iforce_lo 0 sel_lo {spectrum_500k*vddl/1e3}
 iforce_hi sel_hi 0 {spectrum_500k*vddl/1e3}
 
@@ -29,6 +31,9 @@ xmirror source ref 0 sense_mirror
 rref ref 0 1g
 vsense in source 0
 csource in 0 10p
+
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
 
 .control
 set num_threads=1

@@ -24,6 +24,9 @@ cload out 0 20p
 vlevel out feedback {level - 0.2}
 vinject feedback inn dc 0 ac 1
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale

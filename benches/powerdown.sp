@@ -28,12 +28,15 @@ xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vforce) v(ready)
-tran 20n 130u
+tran 0.1u 130u
 meas tran ready_down avg v(ready) from=60u to=70u
 meas tran idd_0 avg i(vdd) from=65u to=70u
 meas tran idd_half avg i(vdd) from=95u to=100u

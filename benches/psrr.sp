@@ -5,6 +5,7 @@ psrr: VDD rejection at 100 kHz, both ranges
 .include benches/lib/trim_pins.inc
 .include benches/lib/enables.inc
 .param code=16 range_hi=0
+.include benches/lib/nodesets.inc
 
 * RANGE FROM RANGE_HI
 vlo lo_level 0 {vddl*(1-range_hi)}
@@ -22,6 +23,9 @@ iref refsupply ref 0.25u
 xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
+
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
 
 .control
 set num_threads=1

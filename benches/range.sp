@@ -21,13 +21,17 @@ xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(range) v(ready)
-* 20 ns steps everywhere, so the gate edges are resolved
-tran 20n 160u 0 20n
+* No largest step: the time-step control already follows the dip at each gate edge, and
+* a 20 ns limit over the whole record moved the least rail distance by under 10 uV.
+tran 0.1u 160u
 wrdata range.txt v(out) v(ready)
 * READY must fall as soon as the host changes RANGE, not when the state machine follows
 meas tran ready_fall_up trig v(range) val=0.6 rise=1 targ v(ready) val=0.6 fall=1

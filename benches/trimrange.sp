@@ -4,7 +4,8 @@ trimrange: offset at the bottom, middle and top trim codes
 .include benches/lib/supplies.inc
 .include benches/lib/trim_pins.inc
 .include benches/lib/enables.inc
-.param code=16
+.param code=16 range_hi=0
+.include benches/lib/nodesets.inc
 
 * 500 kOHM RANGE
 xsel_lo sel_lo high static_pin
@@ -20,6 +21,9 @@ xmirror source ref 0 sense_mirror
 rref ref 0 1g
 vsense in source 0
 csource in 0 10p
+
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
 
 .control
 set num_threads=1

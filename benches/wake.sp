@@ -22,12 +22,15 @@ xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
 
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready)
-tran 20n 60u
+tran 0.1u 60u
 wrdata wake.txt v(out) v(ready)
 .endc
 .end

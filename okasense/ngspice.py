@@ -38,6 +38,61 @@ def run(deck, folder):
     return text
 
 
+class Session:
+    """ngspice in interactive mode on one deck, fed one command at a time.
+
+    The circuit is read and expanded once, so the operating points that follow cost only
+    their own iterations. Every command's output goes to the deck's log.
+    """
+
+    MARK = "okasense-session-mark"
+    FAILURE = re.compile(r"(?im)^.*(\berror\b|solution failed|timestep too small|no such vector).*$")
+
+    def __init__(self, deck, folder):
+        folder = pathlib.Path(folder)
+        deck = pathlib.Path(deck)
+        self.log = open(folder / (deck.stem + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.command("")
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, text):
+        """Output of the given control lines; a line that reports an error raises SimulationError."""
+        self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                output = "".join(lines)
+                failure = self.FAILURE.search(output)
+                if failure:
+                    raise SimulationError(f"ngspice: {failure[0].strip()} (see {self.log.name})")
+                return output
+            lines.append(line)
+        raise SimulationError(f"ngspice ended with {self.process.wait()} before the command finished (see {self.log.name})")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+
 def figures(text):
     """Lines 'name = number' that a deck echoed, as a dict of floats."""
     values = {}

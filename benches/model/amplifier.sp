@@ -7,7 +7,6 @@ model amplifier: open-loop gain, unity-gain frequency, trim step and input noise
 * VREF comes straight from a source, so no pin resistance adds to the input noise.
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
-iibias refsupply ibias 10u
 vvref vref 0 0.2
 venable enable_level 0 {vdd}
 xenable en enable_level static_pin
@@ -21,6 +20,9 @@ cload out 0 20p
 * FOLLOWER, LOOP BROKEN AT THE INVERTING GATE
 vlevel out feedback {level - 0.2}
 vinject feedback inn dc 0 ac 1
+
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ model channel: transimpedance of the transistor channel, two currents in each ra
 .include benches/lib/trim_pins.inc
 .include benches/lib/enables.inc
 .param code=16 range_hi=0 iin=1u
+.include benches/lib/nodesets.inc
 
 * RANGE
 vlo lo_level 0 {vddl*(1-range_hi)}
@@ -23,6 +24,9 @@ iref refsupply ref {iin}
 xmirror source ref 0 sense_mirror
 vsense in source 0
 csource in 0 10p
+
+* BIAS REFERENCE
+xreference ibias refsupply bias_reference
 
 .control
 set num_threads=1
