@@ -6,16 +6,16 @@ from kit import CONT, METAL, POLY, PSD, RING_GAP, RING_WIDTH, THICKOX, TRACK_WID
 
 # ARRAY
 # Five columns of nine units hold XMR and XMU0..XMU4, each weight in pairs placed point-symmetric
-# about the centre unit, with a dummy row above and below and a dummy at each row end.
+# about the centre unit, with a dummy row above and below and a dummy at each row end. Every
+# dummy is a whole unit, so the edge units see the same surroundings as the inner ones.
 COLUMNS, ROWS = 5, 9
-# Every unit has its own diffusion, so an end dummy only has to repeat the neighbouring gate edge
-# and can be short.
-END_DUMMY_L = 1.0
 BUS_OFFSET = {"s0": -3.0, "s1": -2.0, "s2": -1.0, "iref": 0.0, "s3": 1.0, "s4": 2.0}  # from the gate contact
 
 # STEERING CHAIN, bits of its switch pairs west to east
 CHAIN = [4] * 8 + [3] * 4 + [2] * 2 + [1, 0, 1] + [2] * 2 + [3] * 4 + [4] * 8
 
+# The inverters' PMOS share the chain's well and ring, and their NMOS have a ring of their own
+# beside it, so the whole row fits beside the chain under the array's width.
 INVERTERS = [Group("vdd", "XMIP0 XMIP1 XMIP2 XMIP3 XMIP4"), Group("vss", "XMIN0 XMIN1 XMIN2 XMIN3 XMIN4")]
 
 # DIMENSIONS (um)
@@ -25,6 +25,9 @@ TRACK_STEP = 0.6
 LINK_PITCH = 0.8
 BAND_GAP = 0.8
 SUPPLY_WIDTH = 0.8
+INVERTER_GAP = 1.0     # from the chain's diffusion to the first inverter PMOS
+GROUP_GAP = 2.0        # between the chain's ring and the NMOS ring
+PIN_PITCH = 2.0
 
 
 def placement():
@@ -58,8 +61,7 @@ def draw_array(drawing, devices, x0, y0):
     the column buses as terminals, and the ring's outer box."""
     model = devices["XMR"].model
     long = drawing.kit_cell(model, w=1.0, l=max(devices[name].l for name in set(placement().values())), ng=1)
-    short = drawing.kit_cell(model, w=1.0, l=END_DUMMY_L, ng=1)
-    cells = [short] + [long] * COLUMNS + [short]
+    cells = [long] * (COLUMNS + 2)
     left = x0 + RING_WIDTH + RING_GAP
     bottom = y0 + RING_WIDTH + RING_GAP
     xs = [left]
@@ -118,11 +120,22 @@ def draw_array(drawing, devices, x0, y0):
     return terminals, outer
 
 
-def draw_chain(drawing, devices, x0, y0):
-    """Switch pairs of the steering in one diffusion, from the ring's outer corner at (x0, y0).
-    The strips of outa, outb and s0..s4 alternate, and each pair's two gates are strapped on two
-    levels above it: tb at the first, t at the second. Returns the strip terminals, which leave
-    downwards, the gate terminals, which leave upwards, and the ring's outer box."""
+def tie_sources(drawing, unit, drawn, x, y, rail):
+    """Metal1 from each of the unit's rail strips down to its ring, which lies RING_GAP below it."""
+    for column, net in zip(drawn.columns, unit.columns):
+        if net == rail:
+            drawing.rect(METAL[1], x + column - 0.08, y - RING_GAP - RING_WIDTH / 2, x + column + 0.08, y + 0.5)
+            # The strip's Via1 at the top leads nowhere, but still needs Metal2 of the minimum area.
+            drawing.rect(METAL[2], x + column - 0.145, y + drawn.height - 0.6,
+                         x + column + 0.145, y + drawn.height - 0.05)
+
+
+def draw_chain(drawing, devices, x0, y0, inverters):
+    """Switch pairs of the steering in one diffusion, from the ring's outer corner at (x0, y0),
+    and the inverters' PMOS units east of it in the same ring. The strips of outa, outb and s0..s4
+    alternate, and each pair's two gates are strapped on two levels above it: tb at the first, t
+    at the second. Returns the strip terminals, which leave downwards, the gate and inverter
+    terminals, which leave upwards, and the ring's outer box."""
     reference = devices["XMA0"]
     fingers = 2 * len(CHAIN)
     cell = drawing.kit_cell(reference.model, w=reference.w * fingers, l=reference.l, ng=fingers)
@@ -165,9 +178,19 @@ def draw_chain(drawing, devices, x0, y0):
         drawing.via(1, middle, y + height + 0.36 + rise)
         gates.append(Terminal(f"{kind}{bit}", middle, y + height + 0.215 + rise))
 
+    # INVERTER PMOS
+    east = x + cell.width + INVERTER_GAP
+    for unit in inverters:
+        found, drawn = drawing.unit(unit, east, y)
+        gates += [terminal for terminal in found if terminal.net != "vdd"]
+        tie_sources(drawing, unit, drawn, east, y, "vdd")
+        east += drawn.width + UNIT_GAP
+    east -= UNIT_GAP
+    drawing.rect(PSD, x + cell.width + INVERTER_GAP - 0.4, y - 0.4, east + 0.4, y + height + 0.4)
+
     top = y + height + 0.54 + levels["t"]
-    drawing.rect(THICKOX, x - 0.62, y - 0.62, x + cell.width + 0.62, top + 0.3)
-    box = (x - RING_GAP, y - RING_GAP, x + cell.width + RING_GAP, top + RING_GAP)
+    drawing.rect(THICKOX, x - 0.62, y - 0.62, east + 0.62, top + 0.3)
+    box = (x - RING_GAP, y - RING_GAP, east + RING_GAP, top + RING_GAP)
     drawing.ring("vdd", *box, True)
     outer = (box[0] - RING_WIDTH, box[1] - RING_WIDTH, box[2] + RING_WIDTH, box[3] + RING_WIDTH)
     return strips, gates, outer
@@ -190,45 +213,41 @@ def main():
                                   reach={"iref": [0.3], **{f"s{bit}": [link_x[bit]] for bit in range(5)}})
     chain_floor = max(array_tracks.values()) + BAND_GAP
 
-    # STEERING CHAIN AND ITS BANDS
+    # STEERING CHAIN, INVERTERS AND THEIR BANDS
+    placed = {}
+    pmos, nmos = (units_of(group, devices, placed) for group in INVERTERS)
     chain_base = chain_floor + TRACK_STEP * 7 + 0.5
-    strips, gates, chain = draw_chain(drawing, devices, west, chain_base)
+    strips, gates, chain = draw_chain(drawing, devices, west, chain_base, pmos)
     supply_stacks["vdd"].append((supply_x, (chain[1] + chain[3]) / 2))
     steering_tracks = drawing.tracks(strips, chain_floor, pitch=TRACK_STEP,
                                      reach={f"s{bit}": [link_x[bit]] for bit in range(5)})
     for bit in range(5):
         link(drawing, link_x[bit], array_tracks[f"s{bit}"], steering_tracks[f"s{bit}"])
 
-    # INVERTERS AND THEIR BAND
-    placed = {}
-    units = [units_of(group, devices, placed) for group in INVERTERS]
-    inverter_east = west + sum(drawing.group_width(group_units) + 2 * group.margin()
-                               for group, group_units in zip(INVERTERS, units)) + 2.0
-    nets = sorted({gate.net for gate in gates})
-    gate_x = {net: inverter_east + 1.0 + LINK_PITCH * index for index, net in enumerate(nets)}
-    gate_tracks = drawing.tracks(gates, chain[3] + WELL_MARGIN + 0.3, pitch=TRACK_STEP,
-                                 reach={net: [gate_x[net]] for net in nets})
-    floor = max(gate_tracks.values()) + BAND_GAP + WELL_MARGIN
-    y = floor + max(group.margin() for group in INVERTERS)
-    x = west + INVERTERS[0].margin()
-    terminals, ring_top = [], 0.0
-    for group, group_units in zip(INVERTERS, units):
-        found, group_top = drawing.group(group, group_units, x, y)
-        terminals += found
-        ring_top = max(ring_top, group_top)
-        supply_stacks[group.rail].append((x - group.margin() + RING_WIDTH / 2, y + 0.5))
-        x += drawing.group_width(group_units) + group.margin() + 2.0 + group.margin()
-    inverter_tracks = drawing.tracks(terminals, ring_top + WELL_MARGIN + 0.3, pitch=TRACK_STEP,
-                                     reach={net: [gate_x[net]] for net in gate_tracks})
-    top = max(inverter_tracks.values()) + TRACK_WIDTH / 2 + EDGE
-    east = max(array[2], chain[2], gate_x["tb4"]) + WELL_MARGIN + EDGE
+    # INVERTER NMOS
+    group = INVERTERS[1]
+    ring_west = chain[2] + GROUP_GAP
+    x, y = ring_west + group.margin(), chain[1] + RING_WIDTH + RING_GAP
+    found, ring_top = drawing.group(group, nmos, x, y)
+    gates += [terminal for terminal in found if terminal.net != "vss"]
+    for unit in nmos:
+        drawn = drawing.kit_cell(unit.device.model, w=unit.finger_width * unit.fingers, l=unit.device.l,
+                                 ng=unit.fingers)
+        tie_sources(drawing, unit, drawn, x, y, "vss")
+        x += drawn.width + UNIT_GAP
+    ring_east = x - UNIT_GAP + group.margin()
+    supply_stacks["vss"].append((ring_west + RING_WIDTH / 2, y + 0.5))
 
-    # GATE LINKS AND TRIM PINS
-    for net, x in gate_x.items():
-        link(drawing, x, gate_tracks[net], inverter_tracks[net])
-        if net in ports:
-            drawing.rect(METAL[4], x - TRACK_WIDTH / 2, inverter_tracks[net], x + TRACK_WIDTH / 2, top)
-            drawing.pin(net, 4, x - TRACK_WIDTH / 2, top - 1.0, x + TRACK_WIDTH / 2, top)
+    # GATE BAND AND TRIM PINS
+    pin_x = {f"t{bit}": ring_west + 1.0 + PIN_PITCH * bit for bit in range(5)}
+    gate_tracks = drawing.tracks(gates, max(chain[3], ring_top) + WELL_MARGIN + 0.3, pitch=TRACK_STEP,
+                                 reach={net: [x] for net, x in pin_x.items()})
+    top = max(gate_tracks.values()) + TRACK_WIDTH / 2 + EDGE
+    east = max(array[2], ring_east) + WELL_MARGIN + EDGE
+    for net, x in pin_x.items():
+        drawing.via(3, x, gate_tracks[net])
+        drawing.rect(METAL[4], x - TRACK_WIDTH / 2, gate_tracks[net] - 0.145, x + TRACK_WIDTH / 2, top)
+        drawing.pin(net, 4, x - TRACK_WIDTH / 2, top - 1.0, x + TRACK_WIDTH / 2, top)
 
     # OUTPUT AND REFERENCE PINS
     for net in ("outa", "outb"):
