@@ -10,14 +10,17 @@ xenable en enable_level static_pin
 xbias vdd 0 ibias en itail isink icasp icasn iabp iabn idac bias
 
 * OUTPUT LEVELS
-* The op-amp's operating point at tt, with the nodes that follow VDD kept below it.
-vitail itail 0 {vdd-0.95}
-vicasp icasp 0 {vdd-1.35}
-viabp iabp 0 1.2
-vidac idac 0 {vdd-0.9}
-visink isink 0 0.8
-vicasn icasn 0 1.2
-viabn iabn 0 1.75
+* Each output is held at the voltage that the op-amp presents at the run's corner. The levels come from
+* an operating point of the trim deck with every leaf extracted, at zero input in the 500 kOhm range
+* with code 16. The deck knows its corner only by its supply (slow 3.0 V, tt 3.3 V, fast 3.6 V).
+.func corner(typical, slow, fast) {vdd < 3.15 ? slow : (vdd > 3.45 ? fast : typical)}
+vitail itail 0 {corner(2.357, 1.965, 2.783)}
+vicasp icasp 0 {corner(1.930, 1.591, 2.271)}
+viabp iabp 0 {corner(1.174, 0.627, 1.801)}
+vidac idac 0 {corner(2.397, 2.002, 2.829)}
+visink isink 0 {corner(0.810, 0.897, 0.696)}
+vicasn icasn 0 {corner(1.180, 1.235, 1.132)}
+viabn iabn 0 {corner(1.791, 1.941, 1.595)}
 
 .control
 set num_threads=1
