@@ -23,21 +23,24 @@ vicasn icasn 0 {corner(1.180, 1.235, 1.132)}
 viabn iabn 0 {corner(1.791, 1.941, 1.595)}
 
 * BIAS REFERENCE
-xreference ibias refsupply bias_reference
+* The ratios divide by the current measured into IBIAS, not the reference's programmed 10 uA.
+xreference reference_out refsupply bias_reference
+vibias reference_out ibias 0
 
 .control
 set num_threads=1
-save i(vitail) i(vicasp) i(viabp) i(vidac) i(visink) i(vicasn) i(viabn)
+save i(vitail) i(vicasp) i(viabp) i(vidac) i(visink) i(vicasn) i(viabn) i(vibias)
 op
-* units of 1.25 uA, with IBIAS at 8 units
+* units of IBIAS/8, 1.25 uA at 10 uA
+let unit = i(vibias)/8
 let ratio = vector(7)
-let ratio[0] = -i(vitail)/2.5u
-let ratio[1] = -i(vicasp)/2.5u
-let ratio[2] = -i(viabp)/5u
-let ratio[3] = -i(vidac)/1.25u
-let ratio[4] = i(visink)/2.5u
-let ratio[5] = i(vicasn)/2.5u
-let ratio[6] = i(viabn)/5u
+let ratio[0] = -i(vitail)/(2*unit)
+let ratio[1] = -i(vicasp)/(2*unit)
+let ratio[2] = -i(viabp)/(4*unit)
+let ratio[3] = -i(vidac)/unit
+let ratio[4] = i(visink)/(2*unit)
+let ratio[5] = i(vicasn)/(2*unit)
+let ratio[6] = i(viabn)/(4*unit)
 print ratio
 let bias_ratio_error_pct = 100*vecmax(abs(ratio - 1))
 echo "bias_ratio_error_pct = $&bias_ratio_error_pct"
