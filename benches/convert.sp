@@ -36,6 +36,12 @@ xrephi rephi_a rephi_b 0 fbank_r3m9
 * BIAS REFERENCE
 xreference ibias refsupply bias_reference
 
+* TOLERANCE
+* Settling, currents and gains need a node to 0.1 %, so the configuration's reltol of 1e-4,
+* kept for the offsets read from operating points, is relaxed here. doc/failures.rst compares
+* the figures under both values at their worst corners.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save v(out) v(in) v(xdut.xfeedback.branchlo) v(xdut.xfeedback.branchhi) i(vsense) i(vreplo_b) i(vrephi_b)

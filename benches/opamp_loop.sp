@@ -3,6 +3,7 @@ opamp_loop: op-amp as a follower into 20 pF at three output levels
 .include benches/lib/references.inc
 .include benches/lib/trim_code.inc
 .param code=16 which=0
+.include benches/lib/nodesets_amplifier.inc
 .param level={which == 0 ? 0.3 : which == 1 ? vdd/2 : vdd - 0.3}
 
 * SUPPLY AND ENABLE

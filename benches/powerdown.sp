@@ -31,6 +31,12 @@ csource in 0 10p
 * BIAS REFERENCE
 xreference ibias refsupply bias_reference
 
+* TOLERANCE
+* Settling, currents and gains need a node to 0.1 %, so the configuration's reltol of 1e-4,
+* kept for the offsets read from operating points, is relaxed here. doc/failures.rst compares
+* the figures under both values at their worst corners.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,7 +9,7 @@ range: range change both ways at a steady 0.5 uA
 
 * EN AND RANGE
 ven en_level 0 pwl(0 0 5u 0 5.005u {vddl})
-vrange range_level 0 pwl(0 0 40u 0 40.005u {vddl} 100u {vddl} 100.005u 0)
+vrange range_level 0 pwl(0 0 30u 0 30.005u {vddl} 65u {vddl} 65.005u 0)
 
 * CHANNEL
 xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en sel_lo sel_hi amp_ok tia
@@ -24,6 +24,12 @@ csource in 0 10p
 * BIAS REFERENCE
 xreference ibias refsupply bias_reference
 
+* TOLERANCE
+* Settling, currents and gains need a node to 0.1 %, so the configuration's reltol of 1e-4,
+* kept for the offsets read from operating points, is relaxed here. doc/failures.rst compares
+* the figures under both values at their worst corners.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -31,7 +37,7 @@ set wr_vecnames
 save v(out) v(range) v(ready)
 * No largest step: the time-step control already follows the dip at each gate edge, and
 * a 20 ns limit over the whole record moved the least rail distance by under 10 uV.
-tran 0.1u 160u
+tran 0.1u 100u
 wrdata range.txt v(out) v(ready)
 * READY must fall as soon as the host changes RANGE, not when the state machine follows
 meas tran ready_fall_up trig v(range) val=0.6 rise=1 targ v(ready) val=0.6 fall=1

@@ -2,6 +2,7 @@ model amplifier: open-loop gain, unity-gain frequency, trim step and input noise
 .include benches/lib/sense.inc
 .include benches/lib/trim_code.inc
 .param code=16 level=1.65
+.include benches/lib/nodesets_amplifier.inc
 
 * SUPPLY, REFERENCES AND ENABLE
 * VREF comes straight from a source, so no pin resistance adds to the input noise.
