@@ -37,10 +37,9 @@ xrephi rephi_a rephi_b 0 fbank_r3m9
 xreference ibias refsupply bias_reference
 
 * TOLERANCE
-* Settling, currents and gains need a node to 0.1 %, so the configuration's reltol of 1e-4,
-* kept for the offsets read from operating points, is relaxed here. doc/failures.rst compares
-* the figures under both values at their worst corners.
-.options reltol=1e-3
+* The gains are read to 0.01 %, so the configuration's reltol of 1e-4 is relaxed only to 5e-4.
+* At 1e-3 the run at tt stops with a timestep too small while OUT slews after the first step.
+.options reltol=5e-4
 
 .control
 set num_threads=1
