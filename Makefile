@@ -16,7 +16,7 @@ build/rtl/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # LEAF LAYOUTS
-LEAVES := opamp bias trimdac fbank lshift downshift
+LEAVES := opamp bias trimdac fbank lshift downshift vddgood
 
 layout: $(LEAVES:%=build/gds/%.gds)
 
@@ -26,6 +26,8 @@ build/gds/%.gds: layout/%.py layout/kit.py spice/%.spice
 # downshift is drawn by the row builder in lshift.py
 build/gds/downshift.gds: layout/lshift.py
 build/gds/fbank.gds: spice/fbank_branches.spice
+# vddgood's rows are drawn by the row builder in bias.py
+build/gds/vddgood.gds: layout/bias.py
 
 # DATASHEET PLOTS
 # The curves read the last signoff run of the channel.

@@ -157,3 +157,88 @@ Leaf layouts
 - downshift is drawn by the row builder in lshift.py, and make did not rebuild it after lshift.py changed, so one DRC run checked a stale cell. The Makefile now names that dependency.
 - A whole number given as a length to the kit's PCells is read in metres. The netlist reader always gives floats, so no leaf is affected, but a script that passes a literal must write 8.0 and not 8.
 - Two fault copies built at once by ``signoff run signoff/tia.toml`` broke each other: the kit's PCell library writes its modules to fixed names in the temporary folder while it loads and removes them again, and the second build found ``via_stack_code_pre.py`` gone. ``layout/kit.py`` now loads the library from a temporary folder of its own in every script. Four scripts started together then built cleanly four times in a row (by hand, on the change of commit 5356101), and the three fault copies of the CI run on commit 925a98c all built.
+
+Operating points converged only through gmin stepping
+-----------------------------------------------------
+
+- Seen in every bench of the extracted channel on commit 9e6eb69: Newton from the zero start ended in NaN, and each operating point took 967 to 2,608 iterations of dynamic gmin stepping (4 s to 9 s). The trim bench's 200 runs of three operating points each were about half of the channel configuration's CPU time.
+- Cause: nodes that run away from the zero start. IBIAS was an ideal 10 uA source into a node whose devices are all off there. With a real source in its place, the reference's own program and gate nodes, every cascode stack whose current source is on while its cascode gate is still at 0 V, and the latch nets of the lo and hi level shifters each did the same.
+- Fix: the benches take IBIAS from a cascoded PMOS mirror on the PMIC's supply (``bias_reference`` in ``benches/lib/sense.inc``), which stops short of that supply as a real source does. ``tools/nodesets.py`` (``make nodesets``) writes ``benches/lib/nodesets.inc`` and ``nodesets_amplifier.inc`` from operating points of the extracted channel at tt, slow and fast, each value a straight line in vdd through the three corners, and leaves out every net that the trim code or leakage alone sets. Nodesets on the 233 analog nets alone still fell back to gmin stepping at slow, 125 C, sample 3, so the shifter nets are in too. 63 test operating points then converged in 19 to 41 iterations (24 on average), with offsets within 1.6 uV of those from gmin stepping. gmin stepping stays as the fallback: a fallback to a transient operating point gave an offset of 1,445 mV.
+- The trim bench keeps one ngspice session for each sample and alters the code in it. Its 80 runs at tt took 1,421 s of CPU without nodesets and 237 s with nodesets and the session.
+- DC sweeps ignore nodesets, so the sweeping decks (linearity, the detector's threshold) still start from gmin stepping.
+- Every row at tt before and after, from ``signoff sim signoff/tia.toml`` of every bench at tt on a clean clone of each commit (9e6eb69 without any of these changes, 97c190c with the nodesets, the reference, the session and the steps below, and the repairs of the bank, trim DAC and bias row):
+
+  ======================  ==========================  =========================  ======
+  Row                     9e6eb69                     97c190c                    Unit  
+  ======================  ==========================  =========================  ======
+  transimpedance_500k     499.988                     499.988                    kOhm
+  transimpedance_3m9      3899.97                     3900.03                    kOhm
+  conversion_error_500k   0.11051                     0.11051                    %
+  conversion_error_3m9    0.0809171                   0.0800528                  %
+  wake                    20.5061 to 20.5062          20.5061 to 20.5062         us
+  range_settle            11.4111 to 14.7555          11.6956 to 14.7465         us
+  range_rail_margin       0.397332 to 0.421094        0.397426 to 0.421077       V
+  offset_trimmed_27c      -0.424285 to 0.442952       -0.401653 to 0.393831      mV
+  offset_trimmed          -0.557865 to 0.659469       -0.524397 to 0.60187       mV
+  offset_sigma_untrimmed  0.606753                    0.607624                   mV
+  trim_span_up            11.0337 to 17.7638          11.0417 to 17.7642         mV
+  trim_span_down          11.7659 to 18.9443          11.7749 to 18.9439         mV
+  pm_opamp                75.4233 to 77.3812          75.396 to 77.3599          deg
+  pm_tia_500k             72.5834 to 79.3262          72.5996 to 79.3336         deg
+  pm_tia_3m9              67.3682 to 80.3766          67.6065 to 79.8903         deg
+  linearity_500k          9.25097e-05 to 0.000145824  8.58042e-05 to 0.00013249  % FS
+  pd_supply_current       8.72221                     13.2374                    nA
+  pd_output_leakage       1.10324                     1.85539                    nA
+  active_supply_current   142.444                     142.445                    uA
+  startup_powered_down    0.256565                    0.208137                   nA
+  noise_3m9               270.576                     270.39                     uV rms
+  psrr_100k               41.2145                     41.3275                    dB
+  model_gain_500k         -0.000356459                -0.00035645                %
+  model_gain_3m9          -0.000156455                -0.000156445               %
+  sequencer_bench         0                           0
+  sequencer_reset         0                           0
+  flow_setup_slack        18.877                      18.877                     ns
+  flow_hold_slack         0.125                       0.125                      ns
+  flow_route_violations   0                           0
+  wake_10na               20.5061 to 20.5062          20.5061 to 20.5062         us
+  wake_500na              20.5061 to 20.5062          20.5061 to 20.5062         us
+  ready_falls_on_range    3.65536                     3.64818                    ns
+  ready_waits_for_vdd     0                           0
+  ready_after_vdd         1                           1
+  ======================  ==========================  =========================  ======
+
+  Each cell gives the least and greatest value that the row's runs at tt printed. The channel configuration took 3,370 s of CPU for these benches at tt on 9e6eb69 and 1,204 s on 97c190c, each run on 2 cores beside the other. The power-down rows moved with the folded bank, not with the benches: 9e6eb69 with only the fold applied reads 13.235 nA and 1.8555 nA, and with only the trim DAC's new dummies 8.7247 nA and 1.1032 nA. At fast, 125 C, where both rows are worst, the folded bank reads 27.55 nA and 2.84 nA (powerdown bench on 97c190c), against 27.6 nA and 2.84 nA with the bank before the fold (signoff run of 8909def). The trimmed offsets moved by up to 0.05 mV and the least range settling by 0.28 us. These runs do not separate the causes of those moves, since the bank and the trim DAC were redrawn in the same change, and the nodesets alone moved the offsets of 63 test operating points by at most 1.6 uV.
+
+Transient steps were set by the print step
+------------------------------------------
+
+- Seen on commit 9e6eb69: the transient decks gave 20 ns as their print step and no largest step, so ngspice never stepped further than 20 ns, and range forced a largest step of 20 ns over 160 us.
+- Fix: every transient deck of the channel prints at 100 ns and sets no largest step, since the step control already follows the gate edges of a range change. wake records 45 us and range 100 us, which is what their figures read. The decks relax reltol from the configuration's 1e-4 (kept for the offsets) to 1e-3, since settling, currents and gains need a node to 0.1 % (convert to 5e-4, below).
+- Figures under both settings at the corner where each is worst (``signoff sim`` of the one bench and corner):
+
+  ==========================================  ===============  ===============
+  Figure and corner                           Before           After
+  ==========================================  ===============  ===============
+  wake, slow, -40 C, 10 nA, OUT settled       11.6898 us       11.7241 us
+  wake, same run, READY                       20.5063 us       20.5063 us
+  range, fast, 125 C, settling (20 to 100 ns) 15.5766 us       15.6172 us
+  range, fast, 125 C, rail margin             0.366693 V       0.366686 V
+  range, slow, 125 C, settling                16.038 us        16.0458 us
+  range, slow, 125 C, rail margin             0.429332 V       0.429334 V
+  range, slow, 125 C, record 160 to 100 us    15.9016 us       15.9017 us
+  range, fast, 125 C, record 160 to 100 us    13.3279 us       13.328 us
+  wake, tt, 27 C, 0.25 uA, reltol 1e-3        14.7565 us       14.7569 us
+  startup, fast, leakage, reltol 1e-3         1.08905 nA       1.08905 nA
+  powerdown, fast, supply and leakage         27.5518 nA,      same
+                                              2.84041 nA
+  active, tt                                  142.445 uA       142.445 uA
+  ==========================================  ===============  ===============
+
+  The wake run at tt took 42 s of CPU before and 26 s after, and the wake record cut from 60 us to 45 us left every figure as it was. Settling is read on a 0.1 us print grid, so the 0.04 us moves of the range rows are within the figure's resolution.
+
+Conversion deck stopped with a timestep too small
+-------------------------------------------------
+
+- Seen in the CI run on commit 947f13a: the convert deck at tt stopped at 40.93 us with "timestep too small" under reltol 1e-3, so both transimpedance rows and the fault check of the bank's planted fault failed. Every other row passed at every corner.
+- Cause: OUT slews after the first current step, and at 1e-3 the step control could not settle on that edge.
+- Fix: the convert deck relaxes reltol only to 5e-4. At tt it reads 499.988 kOhm and 3900.03 kOhm and errors of 0.11051 % and 0.0800528 %, the same as under 1e-4, in 62 s of CPU against 73 s. At fast the errors read 0.168334 % and 0.112396 %, as under 1e-3.

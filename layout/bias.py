@@ -30,10 +30,12 @@ SPINE_PITCH = 0.8
 TRACK_STEP = 0.6       # Metal3 at 0.36 um leaves 0.24 um between tracks
 
 
-def draw_rows(drawing, rows, devices, ports, north=(), widths=None):
+def draw_rows(drawing, rows, devices, ports, north=(), widths=None, inner=()):
     """Rows of guarded groups, each with its own Metal3 tracks above it, joined by Metal4 spines
     that run over the rows. Ports leave on spines, through the north edge if listed there and
-    else through the south edge. Returns the cell's width and height."""
+    else through the south edge. The nets in inner get a spine to the north edge too, without a
+    pin, for wiring that the caller draws above the rows. Returns the cell's width and height and
+    the x of every spine."""
     # Every letter of a pattern is one copy of its device, whichever row it sits in.
     placed = {}
     shares = {name: device.m for name, device in devices.items()}
@@ -48,7 +50,7 @@ def draw_rows(drawing, rows, devices, ports, north=(), widths=None):
     row_nets = [{net for group, units in row for unit in units for net in unit.columns + [unit.gate, group.rail]}
                 for row in rows]
     spine_nets = sorted({net for net in set().union(*row_nets)
-                         if sum(net in nets for nets in row_nets) > 1 or net in ports},
+                         if sum(net in nets for nets in row_nets) > 1 or net in ports or net in inner},
                         key=lambda net: (net in north, net not in widths,
                                          (north.index(net) if net in north else ports.index(net)) if net in ports else 99,
                                          net))
@@ -87,7 +89,7 @@ def draw_rows(drawing, rows, devices, ports, north=(), widths=None):
     for net, ys in spine_span.items():
         half = widths.get(net, TRACK_WIDTH) / 2
         low, high = min(ys) - 0.3, max(ys) + 0.3
-        if net in north:
+        if net in north or net in inner:
             high = top
         elif net in ports:
             low = 0.0
@@ -95,14 +97,14 @@ def draw_rows(drawing, rows, devices, ports, north=(), widths=None):
         if net in ports:
             edge = (high - 1.0, high) if net in north else (0.0, 1.0)
             drawing.pin(net, 4, spine_x[net] - half, edge[0], spine_x[net] + half, edge[1])
-    return east, top
+    return east, top, spine_x
 
 
 def main():
     arguments = leaf_arguments("bias")
     ports, devices = read_netlist(arguments.netlist, "bias")
     drawing = Drawing("bias")
-    width, height = draw_rows(drawing, ROWS, devices, ports, NORTH, SUPPLIES)
+    width, height, _ = draw_rows(drawing, ROWS, devices, ports, NORTH, SUPPLIES)
     drawing.write(arguments.gds)
     print(f"{arguments.gds}: {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
 

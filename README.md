@@ -17,8 +17,9 @@ Every analog leaf is drawn by its own script in `layout/`, and every channel ben
                  +-- fbank: R 3.9M || Cf_hi -- gate_hi --+
                       (idle branch clamped to VSS while the amplifier is on)
  VREF 0.2 V --> opamp(+)   IN --> opamp(-)   opamp out --> OUT
- CLK RST_N EN RANGE --> seq (1.2 V) --> buffers --> lshift x4 --> bias_en amp_en sel_lo sel_hi
- amp_en --> downshift --> seq (amp_ok)        seq --> READY
+ CLK RST_N EN RANGE --> seq (1.2 V) --> buffers --> lshift x4 --> bias_on amp_on lo_on hi_on
+ VDD, VREF, bias_on --> vddgood: amp_on AND VDD good --> downshift --> seq (amp_ok)
+ seq --> READY
 ```
 
 | Cell | File | Function |
@@ -28,7 +29,8 @@ Every analog leaf is drawn by its own script in `layout/`, and every channel ben
 | `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side; drawn by layout/trimdac.py |
 | `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh, branches in spice/fbank_branches.spice), MIM feedback capacitors, gates on the IN side, idle-branch clamps; drawn by layout/fbank.py |
 | `lshift` | spice/lshift.spice | 1.2 V to VDD shifter, output low while VDDL is missing; drawn by layout/lshift.py |
-| `downshift` | spice/downshift.spice | VDD to 1.2 V shifter that returns amp_en as amp_ok; drawn by layout/downshift.py |
+| `downshift` | spice/downshift.spice | VDD to 1.2 V shifter that returns amp_good as amp_ok; drawn by layout/downshift.py |
+| `vddgood` | spice/vddgood.spice | VDD divider against VREF in a PMOS-input comparator with hysteresis, run by bias_on; passes amp_on only while VDD is above its threshold, and is low without bias; drawn by layout/vddgood.py |
 | `tia` | spice/tia.spice | The channel, with estimated wire loads between its leaves, included by the benches |
 | `seq` | rtl/seq.sv | Wake and range sequencer, READY counter |
 
