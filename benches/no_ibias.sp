@@ -34,7 +34,7 @@ xreference ibias refsupply bias_reference current=0
 set num_threads=1
 save v(ready)
 * With IBIAS present READY rises 20.5 us after EN, at 25.5 us.
-tran 0.1u 40u
+tran 0.5u 40u
 meas tran ready_max max v(ready) from=5u to=40u
 let ready_without_ibias = ready_max gt 0.6
 echo "ready_without_ibias = $&ready_without_ibias"

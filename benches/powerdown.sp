@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vforce) v(ready)
-tran 0.1u 130u
+tran 0.5u 130u
 meas tran ready_down avg v(ready) from=60u to=70u
 meas tran idd_0 avg i(vdd) from=65u to=70u
 meas tran idd_half avg i(vdd) from=95u to=100u

@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready) v(vdd) i(vforce)
-tran 0.1u 110u
+tran 0.5u 110u
 meas tran leak avg i(vforce) from=22u to=27u
 meas tran ready_early max v(ready) from=32u to=70u
 meas tran ready_end avg v(ready) from=105u to=110u

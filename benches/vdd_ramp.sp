@@ -40,7 +40,7 @@ xreference ibias refsupply bias_reference
 .control
 set num_threads=1
 save v(vdd) v(ready)
-tran 0.1u 240u
+tran 0.5u 240u
 * A READY that never rises voids the run, and with it both rows.
 meas tran vdd_at_ready find v(vdd) when v(ready)=0.6 rise=1
 meas tran ready_end avg v(ready) from=235u to=240u

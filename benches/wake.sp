@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ready)
-tran 0.1u 45u
+tran 0.25u 45u
 wrdata wake.txt v(out) v(ready)
 .endc
 .end
