@@ -35,6 +35,10 @@ csource in 0 10p
 * BIAS REFERENCE
 xreference ibias refsupply bias_reference
 
+* SOLVER
+* ngspice runs .noise only on its sparse solver, not on the configuration's KLU.
+.options sparse
+
 .control
 set num_threads=1
 noise v(out) iref dec 20 1 1e6

@@ -25,6 +25,10 @@ vinject feedback inn dc 0 ac 1
 * BIAS REFERENCE
 xreference ibias refsupply bias_reference
 
+* SOLVER
+* ngspice runs .noise only on its sparse solver, not on the configuration's KLU.
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -63,14 +63,15 @@ Every analog leaf is drawn by a short script of its own in `layout/`. Each scrip
 | Leaf | Script | Size (µm) | Area (µm²) | Budget (µm²) |
 |---|---|---|---|---|
 | opamp | layout/opamp.py | 121.4 × 154.3 | 18,734 | 25,000 |
-| fbank | layout/fbank.py | 38.8 × 380.5 | 14,756 | 15,000 |
+| fbank | layout/fbank.py | 87.2 × 154.6 | 13,483 | 15,000, at most 3 to 1 |
 | bias | layout/bias.py | 58.0 × 78.6 | 4,557 | |
-| trimdac | layout/trimdac.py | 65.8 × 65.1 | 4,281 | |
+| trimdac | layout/trimdac.py | 83.8 × 51.3 | 4,294 | |
+| vddgood | layout/vddgood.py | 43.2 × 67.8 | 2,927 | |
 | lshift (four in the channel) | layout/lshift.py | 14.5 × 35.4 | 513 | |
 | downshift | layout/downshift.py | 7.3 × 35.4 | 257 | |
-| bias, trimdac and five shifters | | | 11,145 | 12,000 with vddgood |
+| bias, trimdac, vddgood and five shifters | | | 14,085 | 12,000 |
 
-The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configurations, run on commit 8909def). Together the bias, trim and shifter leaves leave 855 µm² of their shared budget for the VDD-good detector.
+The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configurations, SIGNOFF_RUN_LEAVES). The bank is folded to 1.77 to 1. The small leaves exceed their shared budget by 2,085 µm², mostly in the detector, whose divider array takes about 630 µm² and whose four transistor rows take over 1,000 µm² in guard rings alone. The goal small_leaves_area_um2 in `signoff/leaves.toml` holds them to the budget, and it stays open in `signoff/pending`. Every leaf together takes 46,302 µm² of the channel macro's 70,000 µm².
 
 ### Op-amp
 
@@ -89,11 +90,12 @@ The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configura
 
 ### Other leaves
 
-![Feedback bank](doc/fbank_layout.png) ![Bias](doc/bias_layout.png) ![Trim DAC](doc/trimdac_layout.png) ![Level shifter](doc/lshift_layout.png) ![Down-shifter](doc/downshift_layout.png)
+![Feedback bank](doc/fbank_layout.png) ![Bias](doc/bias_layout.png) ![Trim DAC](doc/trimdac_layout.png) ![VDD-good detector](doc/vddgood_layout.png) ![Level shifter](doc/lshift_layout.png) ![Down-shifter](doc/downshift_layout.png)
 
-- **fbank**: the strips of both branches in one array of 23 columns at 1.32 µm pitch, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch holds 16 columns, its rhigh strips are stacked in two columns and the 500 kΩ chain in three. Cf_lo and Cf_hi sit above the array, and the gates with their logic at the top, next to IN. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
+- **fbank**: one column for each segment, an rhigh strip and its rppd strip, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch is 52 segments in a serpentine split either side of the eight 500 kΩ columns, so that the bank sits beside the op-amp at 1.77 to 1. Cf_lo and Cf_hi sit side by side above the array, and the gates with their logic at the top, next to IN. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
 - **bias**: each output mirror interdigitated with its reference diode over two NMOS rows and one PMOS row, dummies at the row ends, and the cascodes in rows of their own in the same order. The op-amp's currents leave north and ibias, en and the supplies south.
-- **trimdac**: the 14-unit reference and the 31 unit sources in one array of five columns and nine rows, the 1-unit source at the centre and every other weight in pairs placed point-symmetric about it, with a dummy row above and below and a dummy at each row end. The steering switches share one diffusion outside the array. t0 to t4 leave north, outa and outb east.
+- **trimdac**: the 14-unit reference and the 31 unit sources in one array of five columns and nine rows, the 1-unit source at the centre and every other weight in pairs placed point-symmetric about it, with a dummy row above and below and a dummy at each row end. Every dummy is a whole 1 µm by 10 µm unit, so the edge units see the same surroundings as the inner ones. The steering switches and the bit inverters share one row beside the array. t0 to t4 leave north, outa and outb east.
+- **vddgood**: the 17 divider strips and two dummies in one array of equal-direction rhigh strips at the top, the short hysteresis strip inside it, and the transistors in four rows below, with the input pair in ABBA order and the mirror side by side, each between dummies. Every port leaves south on Metal4.
 - **lshift** and **downshift**: one height each, with vss, vddl and vdd straps across the cell, in on the west edge and out on the east. The lv input inverter sits in its own ring, and the shifter's 5 µm MIM capacitor lies over its PMOS rows.
 
 The leaves' own configuration `signoff/leaves.toml` holds each of them to zero DRC errors, an LVS match and one row on that leaf alone (signoff run on commit 8909def):
