@@ -37,7 +37,7 @@ set wr_vecnames
 save v(out) v(range) v(ready)
 * No largest step: the time-step control already follows the dip at each gate edge, and
 * a 20 ns limit over the whole record moved the least rail distance by under 10 uV.
-tran 0.1u 100u
+tran 0.25u 100u
 wrdata range.txt v(out) v(ready)
 * READY must fall as soon as the host changes RANGE, not when the state machine follows
 meas tran ready_fall_up trig v(range) val=0.6 rise=1 targ v(ready) val=0.6 fall=1

@@ -207,7 +207,7 @@ Operating points converged only through gmin stepping
   ready_after_vdd         1                           1
   ======================  ==========================  =========================  ======
 
-  Each cell gives the least and greatest value that the row's runs at tt printed. The channel configuration took 3,370 s of CPU for these benches at tt on 9e6eb69 and 1,204 s on 97c190c, each run on 2 cores beside the other. The power-down rows moved with the folded bank, not with the benches: 9e6eb69 with only the fold applied reads 13.235 nA and 1.8555 nA, and with only the trim DAC's new dummies 8.7247 nA and 1.1032 nA. At fast, 125 C, where both rows are worst, the folded bank reads 27.55 nA and 2.84 nA (powerdown bench on 97c190c), against 27.6 nA and 2.84 nA with the bank before the fold (signoff run of 8909def). The trimmed offsets moved by up to 0.05 mV and the least range settling by 0.28 us. These runs do not separate the causes of those moves, since the bank and the trim DAC were redrawn in the same change, and the nodesets alone moved the offsets of 63 test operating points by at most 1.6 uV.
+  Each cell gives the least and greatest value that the row's runs at tt printed. The channel configuration took 3,370 s of CPU for these benches at tt on 9e6eb69 and 1,204 s on 97c190c, each run on 2 cores beside the other. The power-down rows at tt, 125 C moved with the folded bank on ngspice's sparse solver: 9e6eb69 with only the fold applied reads 13.235 nA and 1.8555 nA, and with only the trim DAC's new dummies 8.7247 nA and 1.1032 nA. The same rows on KLU (below) read 9.752 nA and 1.103 nA with the fold and the detector, so at tt the power-down operating point, where many nodes are held by leakage alone, depends on the solver's path. At slow and at fast, where both rows are worst, the two solvers agree within 0.001 nA, and fast reads 29.20 nA and 2.84 nA against 27.6 nA and 2.84 nA before the fold and the detector (signoff run of 8909def). The trimmed offsets moved by up to 0.05 mV and the least range settling by 0.28 us. These runs do not separate the causes of those moves, since the bank and the trim DAC were redrawn in the same change, and the nodesets alone moved the offsets of 63 test operating points by at most 1.6 uV.
 
 Transient steps were set by the print step
 ------------------------------------------
@@ -242,3 +242,25 @@ Conversion deck stopped with a timestep too small
 - Seen in the CI run on commit 947f13a: the convert deck at tt stopped at 40.93 us with "timestep too small" under reltol 1e-3, so both transimpedance rows and the fault check of the bank's planted fault failed. Every other row passed at every corner.
 - Cause: OUT slews after the first current step, and at 1e-3 the step control could not settle on that edge.
 - Fix: the convert deck relaxes reltol only to 5e-4. At tt it reads 499.988 kOhm and 3900.03 kOhm and errors of 0.11051 % and 0.0800528 %, the same as under 1e-4, in 62 s of CPU against 73 s. At fast the errors read 0.168334 % and 0.112396 %, as under 1e-3.
+
+Channel rows over 60 CPU-minutes with the detector in
+-----------------------------------------------------
+
+- Seen in ``signoff run signoff/tia.toml --only spec`` on commit ab6ddd2 in a clean clone: 3,654 s user and 59 s system, 61.9 CPU-minutes, against 60. Every row was met. The new vdd_ramp bench took 4.9 minutes of it.
+- Cause: ngspice's default sparse solver, and a largest step of 0.1 us in decks whose figures are averages over microseconds or edges of the sequencer.
+- Fix: the channel configuration selects KLU. A wake run at slow, 27 C took 31.0 s on KLU and 39.1 s on the sparse solver with the same 1,789 time points, and gave the same settling to the last digit. KLU has no .noise, so the noise deck and the model's amplifier deck go back to the sparse solver. The largest step is 0.25 us in wake and 0.5 us in powerdown, startup, no_ibias and vdd_ramp. With the steps alone, on the sparse solver, every figure of powerdown, startup and no_ibias at the three corners agreed within 0.0005 nA, vdd_ramp within 0.1 mV, and OUT's settling in the nine wake runs at slow within 0.013 us, with READY unchanged (``signoff sim`` of each bench on the tree of commit ab6ddd2 with the changed decks).
+- Every row at every corner, sparse solver and 0.1 us steps against KLU and the new steps (the two spec runs in clean clones of commits 7d1d1f2 and STEP_COMMIT): the trimmed offsets moved by at most 38 nV, the loop margins by at most 0.0006 degrees, start-up leakage by 0.0002 nA, and every other row except power-down at tt not at all in the printed digits. The power-down rows at tt, 125 C are discussed above.
+
+Detector threshold spread over 20 samples
+-----------------------------------------
+
+- Seen in the first cut of the detector on its schematic (``signoff sim signoff/leaves.toml vddgood_threshold --schematic`` at every corner and temperature, runs not kept): the rising threshold spread from 2.733 V to 2.895 V with a sigma of 42 mV, 33 mV from the 2.70 V limit.
+- Cause: the comparator's offset. The kit's rhigh mismatch (5 % um) puts about 18 mV of sigma on the divider by estimate, so most of it came from the 16 um2 input pair and the 8 um2 mirror.
+- Fix: pair at 12 um by 3 um and mirror at 3 um by 6 um. The schematic then spread from 2.757 V to 2.875 V with a sigma of 31 mV, and the extracted detector from 2.759 V to 2.901 V over every corner, temperature and sample.
+
+Detector decided late at slow
+-----------------------------
+
+- Seen in the vddgood_valid bench at slow on the schematic: 1.53 us to 1.67 us from the enable to a valid output with VDD 50 mV over each sample's threshold, against 2 us.
+- Cause: out1 first rises with the pair's whole current while the mirror's diode charges, then falls on the pair's imbalance of a few nA from 3.5 mV of overdrive. At slow, -40 C the decision NMOS needs out1 down to about 0.75 V, and its 8 um2 gate was a large part of out1's load.
+- Fix: the decision NMOS at 0.5 um by 1 um, which gave 0.59 us to 0.63 us on the schematic. The extraction's wiring took that to 1.66 us to 1.93 us, so the tail went from 0.6 uA to 0.9 uA, which gives 1.47 us to 1.68 us extracted. The detector then draws 4.58 uA at fast, 125 C, against its 5 uA row. Parking out1 low in power-down would have been faster, but out2 would then go high before out1 had risen, and with the hysteresis switched the detector could hold on to a VDD inside its hysteresis band.
