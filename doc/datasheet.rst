@@ -18,7 +18,8 @@ Block diagram
                     +-- R 3.9M || Cf_hi -- gate_hi --+
     VREF 0.2 V --> opamp(+)      IN --> opamp(-)      opamp output pair --> OUT
     CLK RST_N EN RANGE --> sequencer (VDDL) --> level shifters --> bias_en amp_en sel_lo sel_hi
-    amp_en --> down-shifter --> sequencer (amp_ok)              sequencer --> READY
+    VDD, VREF --> VDD-good detector: amp_en AND VDD good --> down-shifter --> sequencer (amp_ok)
+    sequencer --> READY
 
 Pins
 ----
@@ -54,7 +55,7 @@ Pins
    * - VREF
      - VDD
      - analog in
-     - 0.2 V reference, op-amp gate only
+     - 0.2 V reference, gates of the op-amp and of the VDD-good comparator only
    * - IBIAS
      - VDD
      - analog in
@@ -100,12 +101,12 @@ OUT load                         20              pF
 Capacitance at IN                10              pF
 =======================  ======  ======  ======  ======
 
-EN should rise only once VDD is within its range. The channel has no VDD-good detector of its own (see Not run).
+The VDD-good detector holds READY low while VDD is under its threshold, so EN may rise before VDD (see VDD-good detector).
 
 Characteristics
 ---------------
 
-The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909def, with every analog leaf extracted from its layout and the kit's buffers from the kit's layout. Estimated wire loads remain on the nets between the leaves. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
+The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on commit bcff5cb, with every analog leaf extracted from its layout, the VDD-good detector in the channel and the kit's buffers from the kit's layout. Rows whose source names commit 8909def come from that earlier run, before the bank was folded, the trim DAC's dummies lengthened and the detector added, and were not read again. Estimated wire loads remain on the nets between the leaves. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +128,9 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - extracted
    * - Transimpedance, 3.9 MΩ range
      - 0.1 µA and 0.5 µA
-     - 3081
+     - 3083
      - 3900.0
-     - 4816
+     - 4812
      - kΩ
      - extracted
    * - Gain error against the corner's own branch resistor, 500 kΩ
@@ -141,9 +142,9 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - extracted
    * - Gain error against the corner's own branch resistor, 3.9 MΩ
      -
-     - +0.057
-     - +0.081
-     - +0.113
+     - +0.056
+     - +0.080
+     - +0.112
      - %
      - extracted
    * - Nonlinearity, 500 kΩ
@@ -159,14 +160,14 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - 0.0001
      - 0.0007
      - % FS
-     - extracted
+     - extracted, 8909def
    * - IN shift from VREF
      - up to 4 µA and 0.5 µA
      - 0.37
      - 0.45
      - 0.58
      - mV
-     - extracted
+     - extracted, 8909def
    * - Wake-up, EN to READY with OUT within 1 %
      - 3.9 MΩ, 10 nA to 0.5 µA
      - 20.5
@@ -177,15 +178,15 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
    * - OUT within 1 % after EN
      - 3.9 MΩ, 10 nA to 0.5 µA
      - 9.0
-     - 15.0
-     - 17.0
+     - 14.8
+     - 16.9
      - µs
      - extracted
    * - Range change, OUT within 1 %
      - 0.5 µA, either direction
-     - 11.4
-     - 14.1
-     - 16.0
+     - 11.7
+     - 14.0
+     - 15.9
      - µs
      - extracted
    * - OUT distance from a rail during a range change
@@ -198,28 +199,28 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
    * - READY fall after RANGE
      -
      - 3.6
-     - 3.7
-     - 4.1
+     - 3.6
+     - 4.0
      - ns
      - extracted
    * - Phase margin, 500 kΩ loop
      - 10 pF at IN
-     - 68.0
+     - 68.1
      - 76.7
      - 81.9
      - °
      - extracted
    * - Phase margin, 3.9 MΩ loop
      - 10 pF at IN
-     - 60.9
-     - 74.9
-     - 84.1
+     - 61.4
+     - 74.7
+     - 83.5
      - °
      - extracted
    * - Op-amp follower phase margin
      - 20 pF, OUT 0.3 V to VDD - 0.3 V
-     - 72.9
-     - 76.5
+     - 72.8
+     - 76.4
      - 79.8
      - °
      - extracted
@@ -229,14 +230,14 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - 5.0
      - 6.6
      - MHz
-     - extracted
+     - extracted, 8909def
    * - Op-amp open-loop gain
      - OUT 0.3 V to VDD - 0.3 V
      - 95.3
      - 108.3
      - 111.7
      - dB
-     - extracted
+     - extracted, 8909def
    * - Offset before trim, sigma
      - code 16, 20 samples
      -
@@ -246,16 +247,16 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - extracted
    * - Offset after production trim
      - 27 °C, tt, 20 samples
-     - -0.42
+     - -0.40
      -
-     - +0.44
+     - +0.39
      - mV
      - extracted
    * - Offset after production trim
      - every corner and temperature, 20 samples
-     - -0.59
+     - -0.56
      -
-     - +0.73
+     - +0.67
      - mV
      - extracted
    * - Trim step
@@ -264,7 +265,7 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - 0.906
      - 1.200
      - mV
-     - extracted
+     - extracted, 8909def
    * - Trim range from code 16
      - up / down
      - 10.9 / 11.6
@@ -274,9 +275,9 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - extracted
    * - Output noise, 3.9 MΩ
      - 1 Hz to 1 MHz, zero input, 27 °C
-     - 248
-     - 271
-     - 299
+     - 249
+     - 270
+     - 298
      - µV rms
      - extracted
    * - Output noise, 500 kΩ
@@ -288,23 +289,23 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
      - model
    * - VDD rejection at 100 kHz
      - 3.9 MΩ / 500 kΩ
-     - 40.5 / 50.9
-     - 41.2 / 51.5
+     - 40.8 / 51.0
+     - 41.5 / 51.6
      -
      - dB
      - extracted
    * - VDD current, awake
      - 3.3 V, 27 °C, 3.9 MΩ at 0.7 µA
      -
-     - 142.4
+     - 145.4
      -
      - µA
      - extracted
    * - VDD current, power-down
      - 125 °C
      -
-     - 13.2
-     - 27.6
+     - 9.8
+     - 29.2
      - nA
      - extracted
    * - OUT leakage, power-down
@@ -317,17 +318,17 @@ The transistor figures come from ``signoff run signoff/tia.toml`` on commit 8909
    * - OUT leakage during a supply ramp in reset
      -
      -
-     - 0.26
-     - 1.10
+     - 0.21
+     - 1.09
      - nA
      - extracted
 
-The wake-up time is set by READY at every corner. OUT settles at least 3.5 µs before READY at the three corners, and at least 3.1 µs before it over the 14 corner crossings of ``make crossings`` on commit 7fb388c (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+The wake-up time is set by READY at every corner. OUT settles at least 3.5 µs before READY at the three corners, and at least 3.7 µs before it over the 14 corner crossings of ``make crossings`` on commit bcff5cb (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
 
 Sequencer timing
 ----------------
 
-The counts are clocks of CLK. EN and RANGE pass a two-flop synchroniser, and amp_ok, which is amp_en returned from the VDD side, passes another.
+The counts are clocks of CLK. EN and RANGE pass a two-flop synchroniser, and amp_ok, which is amp_en returned from the VDD side through the VDD-good detector, passes another.
 
 ==========================================  ======================  ======
 Step                                        Leaves when             Clocks
@@ -340,14 +341,34 @@ MAKE, both gates, READY low                 count                   4
 BREAK, new gate, READY low                  amp_ok high for count   14
 ==========================================  ======================  ======
 
-READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c). EN low returns every output to low at the next clock edge, and RST_N does so at once.
+READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c, with only the op-amp drawn). With every leaf drawn the slowest is 16.8 µs, at the sf, 3.6 V, 125 °C crossing with wcs passives and 0.5 µA (``make crossings`` on commit bcff5cb). EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
 The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 8909def synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
+
+VDD-good detector
+-----------------
+
+A divider of VDD (1:14.1) is compared with VREF by a PMOS-input comparator with hysteresis. The detector runs while the bias is enabled, and its output is ANDed with the amplifier enable on the VDD side before the down-shifter, so amp_ok stays low, the sequencer does not count and READY stays low while VDD is under the threshold. The output is pulled up only by a current mirrored from IBIAS, so it stays low while VDD is too low for the bias to work and while IBIAS is missing. If VDD falls below the falling threshold while the channel is awake, amp_ok falls and READY follows on the third clock edge, as for any loss of amp_ok.
+
+The detector compares with VREF itself, so with VREF missing it cannot tell whether VDD is good. With VREF at 0 V the output of the nominal detector stayed above half of VDD from 0.18 V upwards on a DC sweep of VDD at tt, 27 °C, so it passes amp_on at any VDD.
+
+The figures come from the leaves' configuration (``signoff run signoff/leaves.toml`` on commit bcff5cb), with the detector extracted from its layout. Threshold rows ran at tt, slow and fast, at -40 °C, 27 °C and 125 °C, each over 20 fixed-seed mismatch samples. Typical is the nominal detector at tt, 27 °C, from ``signoff sim`` of the same benches without mismatch. The decision time is measured with each sample's VDD 50 mV over its own rising threshold.
+
+=============================================  ======  ======  ======  ======
+Parameter                                      Min     Typ     Max     Unit
+=============================================  ======  ======  ======  ======
+Rising threshold                               2.759   2.821   2.901   V
+Falling threshold                              2.691   2.761   2.827   V
+Hysteresis                                     58      60      82      mV
+Enable to valid output at slow, VDD 50 mV over                 1.68    µs
+VDD current, enabled                           2.20    2.97    4.58    µA
+VDD current, power-down                                0.04    1.25    nA
+=============================================  ======  ======  ======  ======
 
 Curves
 ------
 
-Every curve is drawn by ``make plots`` (``doc/plots.py``) from the waveform files of the signoff run on commit 8909def, with every leaf extracted.
+Every curve is drawn by ``make plots`` (``doc/plots.py``) from the waveform files of the signoff run on commit bcff5cb, with every leaf extracted.
 
 .. image:: transfer.png
 
@@ -451,9 +472,10 @@ Every analog leaf is drawn by its own script from the kit's PCells, and every ch
 Leaf                      Size (µm)        Area (µm²)
 ========================  ===============  =========
 opamp                     121.4 × 154.3    18,734
-fbank                     38.8 × 380.5     14,756
+fbank                     87.2 × 154.6     13,483
 bias                      58.0 × 78.6      4,557
-trimdac                   65.8 × 65.1      4,281
+trimdac                   83.8 × 51.3      4,294
+vddgood                   43.2 × 67.8      2,927
 lshift (four)             14.5 × 35.4      513 each
 downshift                 7.3 × 35.4       257
 ========================  ===============  =========
@@ -463,11 +485,11 @@ The op-amp's inputs leave on its west edge, OUT on its east edge, and the suppli
 Not run
 -------
 
-- The bias row holds each output at one voltage from the op-amp's operating point at tt, so iabp's 0.64 V at slow is not covered. The trim DAC's step error runs at tt, 27 °C only, where signoff draws its mismatch samples.
+- The trim DAC's step error runs at tt, 27 °C only, where signoff draws its mismatch samples.
 - The leaves are drawn one by one and the channel has no top-level layout yet, so the nets between the leaves carry estimated wire loads. The sequencer's cells are simulated from the kit's SPICE, its output buffers from the kit's layout.
 - Mismatch is run with 20 samples, at the three corners. The 1000-sample trim yield is the model's, not the transistors'.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise with the enables static, and the sequencer's clock is not in them.
 - The 500 kΩ output noise has no transistor run at the corners. The noise bench runs the 3.9 MΩ range at 27 °C only, and its 500 kΩ spectrum is drawn from the same run at 27 °C.
-- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI. They were last run on commit 7fb388c, with only the op-amp drawn and the range gates at their earlier widths, and not again with every leaf drawn.
-- There is no VDD-good detector. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 14 µs count can let READY rise before the analog part is fully powered. This stays open in ``signoff/pending``.
+- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI, last on commit bcff5cb.
+- The VDD-good detector's decision time runs at slow only, where the bias and the comparator are slowest.
 - The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck.

@@ -57,7 +57,7 @@ The last column names the bench that covers each finding and its result. Results
    * - R9
      - With VDDL, CLK and EN up while VDD ramps, the sequencer counts blind and raises READY with the analog part unpowered.
      - risk
-     - amp_en returns from the VDD side as amp_ok, and the counts run only while it is high. amp_ok follows VDD from about 0.6 V, so a VDD ramp much slower than the 14 us count is still not covered. A VDD-good detector would cover it.
+     - amp_en returns from the VDD side as amp_ok, and the counts run only while it is high. A VDD-good detector now holds amp_ok low while VDD is under its threshold (N3 below), which also covers a VDD ramp much slower than the 14 us count.
      - startup, VDD lost and ramped late with EN high: READY stayed low with VDD missing and rose after VDD returned, at every corner (own rows ready_waits_for_vdd and ready_after_vdd). The cocotb bench holds amp_ok low through a whole wake and drops it part-way through AMP and BREAK, and READY stays low, or falls on the third edge after amp_ok drops, in each case.
    * - R10
      - A trim reading as a transient costs a CPU minute, and 360 of them exceed the CI time.
@@ -74,6 +74,31 @@ The last column names the bench that covers each finding and its result. Results
      - blocks a row
      - Both branches are selected for the first three clocks of AMP, so IN charges without OUT reaching a rail.
      - wake at 10 nA, 0.25 uA and 0.5 uA, own rows wake_10na and wake_500na: 20.5 us at every corner and temperature for all three currents, set by READY. At 10 nA and slow, -40 C, OUT settles 11.8 us after EN
+
+Plan beyond the specification
+-----------------------------
+
+A later review of the plan for the VDD-good detector, the channel macro and the four-channel macro found five cases (N1 to N5). N3 and N5 concern the detector, which is built. N1, N2 and N4 concern the four-channel macro and the behavioural view, which are not built yet, so they have no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N3
+     - VDD soft start from 0 V with VDDL, CLK and EN up: the AND gate and the down-shifter pass a 1 from about 0.6 V, while the comparator and the bias have no headroom until about 1.5 V, so an unbiased comparator output would decide READY. With IBIAS missing at full VDD the same happens.
+     - risk
+     - out2 is pulled up only by a PMOS mirrored from ibias, so nothing drives it high without bias, and a divider-gated NMOS and the power-down parking hold it low.
+     - vdd_ramp, own row ready_waits_for_vdd_ramp: with a 200 us ramp READY rises at 3.11 V at tt, 3.14 V at fast and at the full 3.0 V at slow (limit 2.70 V), and is high at the end of the ramp. no_ibias, own row ready_waits_for_ibias: READY stays low at every corner. vddgood_supply in the leaves' configuration: on DC sweeps from VDD = 0 V the output stays below 0.05 V up to 2.65 V with IBIAS and up to 3.6 V without it, at every corner and temperature (limit 0.3 V). Signoff runs of both configurations on commit bcff5cb.
+   * - N5
+     - Wake at slow on a sample whose threshold is 2.95 V: 50 mV over the threshold is 3.5 mV at the comparator, and a low-current comparator may take 1 to 3 us, which adds straight to READY.
+     - degrades margin
+     - The detector must decide within the 2 us BIAS step.
+     - vddgood_valid in the leaves' configuration, at slow on all 20 samples, each with VDD 50 mV over its own rising threshold: 1.47 us to 1.68 us from the enable to a valid output (limit 2 us), signoff run of bcff5cb. The channel's wake rows stay at 20.5 us at every corner with the detector in the path.
 
 Corner crossings
 ----------------

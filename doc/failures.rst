@@ -249,7 +249,7 @@ Channel rows over 60 CPU-minutes with the detector in
 - Seen in ``signoff run signoff/tia.toml --only spec`` on commit ab6ddd2 in a clean clone: 3,654 s user and 59 s system, 61.9 CPU-minutes, against 60. Every row was met. The new vdd_ramp bench took 4.9 minutes of it.
 - Cause: ngspice's default sparse solver, and a largest step of 0.1 us in decks whose figures are averages over microseconds or edges of the sequencer.
 - Fix: the channel configuration selects KLU. A wake run at slow, 27 C took 31.0 s on KLU and 39.1 s on the sparse solver with the same 1,789 time points, and gave the same settling to the last digit. KLU has no .noise, so the noise deck and the model's amplifier deck go back to the sparse solver. The largest step is 0.25 us in wake and 0.5 us in powerdown, startup, no_ibias and vdd_ramp. With the steps alone, on the sparse solver, every figure of powerdown, startup and no_ibias at the three corners agreed within 0.0005 nA, vdd_ramp within 0.1 mV, and OUT's settling in the nine wake runs at slow within 0.013 us, with READY unchanged (``signoff sim`` of each bench on the tree of commit ab6ddd2 with the changed decks).
-- Every row at every corner, sparse solver and 0.1 us steps against KLU and the new steps (the two spec runs in clean clones of commits 7d1d1f2 and STEP_COMMIT): the trimmed offsets moved by at most 38 nV, the loop margins by at most 0.0006 degrees, start-up leakage by 0.0002 nA, and every other row except power-down at tt not at all in the printed digits. The power-down rows at tt, 125 C are discussed above.
+- Every row at every corner, sparse solver and 0.1 us steps against KLU and the new steps (``signoff run signoff/tia.toml --only spec`` in clean clones of commits ab6ddd2 and 28544c1): the trimmed offsets moved by at most 38 nV, the loop margins by at most 0.0006 degrees, start-up leakage by 0.0002 nA, linearity and supply rejection in the last printed digit, and no other row except power-down at tt, 125 C, which is discussed above. The whole rows took 56.0 CPU-minutes on 28544c1. The range deck then went to a largest step of 0.25 us as well, which moved its settling by 0.02 us and its rail margin by 50 uV at fast, 125 C and slow, 125 C (``signoff sim`` of the range bench on the tree of 28544c1 with the changed deck), and the rows took 51.1 CPU-minutes on commit bcff5cb.
 
 Detector threshold spread over 20 samples
 -----------------------------------------

@@ -151,8 +151,8 @@ def write_results(outcomes, corners, rows, commit, changed, date):
         "================",
         "",
         f"These figures come from ``make crossings`` run on {date} on {source}. Each block's shortest bench "
-        "ran once at each crossing, with the op-amp extracted from its layout, the other blocks on the schematic "
-        "with estimated wire loads, and at the crossing's own "
+        "ran once at each crossing, with every leaf extracted from its layout, estimated wire loads on the "
+        "nets between the leaves, and at the crossing's own "
         "temperature. The limits are the specification's rows in ``signoff/tia.limits.toml`` and "
         "``signoff/tia.toml``, and each verdict is the one that ``signoff sim`` printed for its row.",
         "",

@@ -1,6 +1,6 @@
 # okasense_tia
 
-okasense_tia is a current-sense transimpedance channel for the housekeeping ADC of a multi-rail PMIC, built as a hard macro on IHP SG13G2. A regulator's sense mirror sinks current from IN. The op-amp holds IN at VREF (0.2 V) and supplies that current through the selected feedback resistor, so OUT = VREF + I·R with R = 500 kΩ or 3.9 MΩ. The analog part uses sg13_hv devices on VDD (3.0 to 3.6 V, -40 to 125 °C), and a sequencer on VDDL (1.2 V, 1 MHz clock) wakes it, changes range and raises READY.
+okasense_tia is a current-sense transimpedance channel for the housekeeping ADC of a multi-rail PMIC, built as a hard macro on IHP SG13G2. A regulator's sense mirror sinks current from IN. The op-amp holds IN at VREF (0.2 V) and supplies that current through the selected feedback resistor, so OUT = VREF + I·R with R = 500 kΩ or 3.9 MΩ. The analog part uses sg13_hv devices on VDD (3.0 to 3.6 V, -40 to 125 °C), and a sequencer on VDDL (1.2 V, 1 MHz clock) wakes it, changes range and raises READY. A VDD-good detector on the VDD side holds the sequencer's counts, and with them READY, until VDD has passed its threshold of 2.76 V to 2.90 V.
 
 The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
 
@@ -45,7 +45,7 @@ Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` gener
 | VSS | | ground | common ground |
 | IN | VDD | analog in | sense current, held at VREF |
 | OUT | VDD | analog out | VREF + I·R, high impedance in power-down |
-| VREF | VDD | analog in | 0.2 V reference, op-amp gate only |
+| VREF | VDD | analog in | 0.2 V reference, gates of the op-amp and of the VDD-good comparator only |
 | IBIAS | VDD | analog in | 10 µA reference, sunk into an NMOS diode |
 | TRIM[4:0] | VDD | static in | offset trim code, 16 is the middle code, a higher code raises OUT |
 | CLK | VDDL | in | 1 MHz |
@@ -71,7 +71,7 @@ Every analog leaf is drawn by a short script of its own in `layout/`. Each scrip
 | downshift | layout/downshift.py | 7.3 × 35.4 | 257 | |
 | bias, trimdac, vddgood and five shifters | | | 14,085 | 12,000 |
 
-The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configurations, SIGNOFF_RUN_LEAVES). The bank is folded to 1.77 to 1. The small leaves exceed their shared budget by 2,085 µm², mostly in the detector, whose divider array takes about 630 µm² and whose four transistor rows take over 1,000 µm² in guard rings alone. The goal small_leaves_area_um2 in `signoff/leaves.toml` holds them to the budget, and it stays open in `signoff/pending`. Every leaf together takes 46,302 µm² of the channel macro's 70,000 µm².
+The areas are signoff's (CELL.area_um2 in the leaves' configuration, signoff run on commit bcff5cb, and in the op-amp's, on commit 8909def). The bank is folded to 1.77 to 1. The small leaves exceed their shared budget by 2,085 µm², mostly in the detector, whose divider array takes about 630 µm² and whose four transistor rows take over 1,000 µm² in guard rings alone. The goal small_leaves_area_um2 in `signoff/leaves.toml` holds them to the budget, and it stays open in `signoff/pending`. Every leaf together takes 46,302 µm² of the channel macro's 70,000 µm².
 
 ### Op-amp
 
@@ -98,19 +98,25 @@ The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configura
 - **vddgood**: the 17 divider strips and two dummies in one array of equal-direction rhigh strips at the top, the short hysteresis strip inside it, and the transistors in four rows below, with the input pair in ABBA order and the mirror side by side, each between dummies. Every port leaves south on Metal4.
 - **lshift** and **downshift**: one height each, with vss, vddl and vdd straps across the cell, in on the west edge and out on the east. The lv input inverter sits in its own ring, and the shifter's 5 µm MIM capacitor lies over its PMOS rows.
 
-The leaves' own configuration `signoff/leaves.toml` holds each of them to zero DRC errors, an LVS match and one row on that leaf alone (signoff run on commit 8909def):
+The leaves' own configuration `signoff/leaves.toml` holds each of them to zero DRC errors, an LVS match and rows on that leaf alone (signoff run on commit bcff5cb):
 
 | Row | Limit | Extracted | Corners |
 |---|---|---|---|
-| bias_ratio_error | ≤ 3 % | 0.33 % (fast) | tt, slow, fast |
-| trimdac_dnl | ≤ 0.5 step | 0.121 step (sample 7) | tt, 20 mismatch samples |
-| in_leakage | ≤ 200 pA | 164 pA | fast (ff, 3.6 V, 125 °C), each range, OUT 0.2 V to VDD - 0.2 V |
+| bias_ratio_error | ≤ 3 % | 0.39 % (fast) | tt, slow, fast, each output at the op-amp's voltage at that corner |
+| trimdac_dnl | ≤ 0.5 step | 0.132 step (sample 20) | tt, 20 mismatch samples |
+| in_leakage | ≤ 200 pA | 166 pA | fast (ff, 3.6 V, 125 °C), each range, OUT 0.2 V to VDD - 0.2 V |
 | lshift_delay | ≤ 100 ns | 3.2 ns (slow) | slow, fast |
 | lshift_static | ≤ 10 nA | 5.0 nA (fast) | slow, fast |
 | downshift_delay | ≤ 100 ns | 6.3 ns (slow) | slow, fast |
 | downshift_static | ≤ 10 nA | 0.23 nA (fast) | slow, fast |
+| vddgood_rising_min, vddgood_rising_max | 2.70 V to 2.95 V | 2.759 V to 2.901 V | tt, slow, fast at -40, 27 and 125 °C, 20 mismatch samples each |
+| vddgood_hysteresis | ≥ 30 mV | 58 mV (slow, -40 °C) | as the threshold |
+| vddgood_current | ≤ 5 µA | 4.58 µA (fast, 125 °C) | tt, slow, fast at -40, 27 and 125 °C |
+| vddgood_low_below_threshold | ≤ 0.3 V | 0.049 V | DC sweep of VDD from 0 to 2.65 V, as the current (N3) |
+| vddgood_low_without_ibias | ≤ 0.3 V | 0.049 V | DC sweep of VDD from 0 to 3.6 V with IBIAS at 0, as the current (N3) |
+| vddgood_valid | ≤ 2 µs | 1.68 µs (sample 1) | slow, 20 mismatch samples, VDD 50 mV over each sample's threshold (N5) |
 
-The trim DAC row read the same 0.121 step again on commit 701b63c, after its bench got 1 kΩ sources on the trim pins. The bias row holds each output at one voltage from the op-amp's operating point at tt. At slow the op-amp holds iabp near 0.64 V instead of 1.2 V, which the row does not cover. The trim DAC's end dummies are 1 µm long against the units' 10 µm. Each unit has its own diffusion, so an end dummy only repeats the neighbouring gate edge.
+The trim DAC row read 0.121 step on commit 8909def, when its end dummies were 1 µm long. With the dummies drawn as whole units the largest step error is 0.132 step, on another sample. The planted fault tests/faults/vddgood_divider_tap.patch lengthens the divider's lower strips, which puts the rising threshold at about 2.39 V, and the vddgood_rising_min row catches it.
 
 `signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.9° into 20 pF at its worst (signoff run on commit 8909def).
 
@@ -128,7 +134,7 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Sequencer
 
-`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY rises 20.5 µs after EN (signoff run of 526c7ca), and OUT settles at least 3.1 µs before it at every corner and crossing (`make crossings` on 7fb388c).
+`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side through the VDD-good detector. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY rises 20.5 µs after EN (signoff run of bcff5cb), and OUT settles at least 3.5 µs before it at every corner and at least 3.7 µs before it at every crossing (`make crossings` on bcff5cb).
 
 - `benches/seq` holds a self-checking cocotb testbench in Icarus. A Python model of the counts (`seq_model.py`) is compared with the five outputs at every clock edge and pin change, over 35 tests: EN on both sides of a clock edge, RANGE just after an edge in both directions, amp_ok held low and dropped in AMP and BREAK, EN dropped and RST_N asserted in every state.
 - `benches/seq/reset_tb.sv` checks in Icarus that no output is unknown in or after reset, with every input left at X or Z.
@@ -137,47 +143,47 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Results
 
-The column with every leaf extracted comes from `signoff run signoff/tia.toml` on commit 8909def, with every analog leaf extracted from its layout, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. That run's fault check failed on one planted fault whose copy did not build, because two fault copies loaded the kit's PCell library at once (`doc/failures.rst`). The fix is in commit 5356101, and the CI runs on commits 925a98c and 79b3cdb gave SIGNOFF PASS on all three configurations. The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
+The column with every leaf extracted comes from `signoff run signoff/tia.toml --only spec` on commit bcff5cb in a clean clone, with every analog leaf extracted from its layout, the VDD-good detector in the path of amp_ok, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
 
-| Row | Limit | Schematic | Op-amp extracted | Every leaf extracted | Worst corner (every leaf) |
+| Row | Limit | Schematic | Op-amp extracted | Every leaf extracted, with the detector | Worst corner (every leaf) |
 |---|---|---|---|---|---|
 | transimpedance_500k | 490 to 510 kΩ | 499.99 kΩ | 499.99 kΩ | 499.99 kΩ | tt |
 | transimpedance_3m9 | 3822 to 3978 kΩ | 3900.0 kΩ | 3900.0 kΩ | 3900.0 kΩ | tt |
 | conversion_error_500k | ±0.5 % | +0.082 % | +0.082 % | +0.168 % | fast |
-| conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | +0.113 % | fast |
+| conversion_error_3m9 | ±0.5 % | +0.044 % | +0.044 % | +0.112 % | fast |
 | wake | ≤ 25 µs | 20.5 µs | 20.5 µs | 20.5 µs | every corner, READY-limited |
-| range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | 16.0 µs | slow, 125 °C |
+| range_settle | ≤ 50 µs | 15.8 µs | 15.7 µs | 15.9 µs | slow, 125 °C |
 | range_rail_margin | ≥ 0.3 V | 0.367 V | 0.366 V | 0.367 V | fast, 125 °C |
-| offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | 0.443 mV | tt, sample 10 |
-| offset_trimmed | ±2 mV | 0.874 mV | -0.817 mV | 0.725 mV | fast, 125 °C, sample 10 |
-| offset_sigma_untrimmed (reported) | none | 0.580 mV | 0.630 mV | 0.607 mV | tt |
-| trim_span_up | ≥ 9 mV | 10.87 mV | 10.87 mV | 10.87 mV | fast, -40 °C |
-| trim_span_down | ≥ 9 mV | 11.59 mV | 11.59 mV | 11.59 mV | fast, -40 °C |
-| pm_opamp | ≥ 55° | 75.1° | 73.5° | 72.9° | fast, -40 °C |
-| pm_tia_500k | ≥ 55° | 68.7° | 68.4° | 68.0° | fast, 125 °C |
-| pm_tia_3m9 | ≥ 55° | 61.9° | 62.3° | 60.9° | fast, 125 °C |
+| offset_trimmed_27c | ±1 mV | 0.471 mV | -0.502 mV | -0.402 mV | tt, sample 8 |
+| offset_trimmed | ±2 mV | 0.874 mV | -0.817 mV | 0.666 mV | fast, 125 °C, sample 10 |
+| offset_sigma_untrimmed (reported) | none | 0.580 mV | 0.630 mV | 0.608 mV | tt |
+| trim_span_up | ≥ 9 mV | 10.87 mV | 10.87 mV | 10.88 mV | fast, -40 °C |
+| trim_span_down | ≥ 9 mV | 11.59 mV | 11.59 mV | 11.60 mV | fast, -40 °C |
+| pm_opamp | ≥ 55° | 75.1° | 73.5° | 72.8° | fast, -40 °C |
+| pm_tia_500k | ≥ 55° | 68.7° | 68.4° | 68.1° | fast, 125 °C |
+| pm_tia_3m9 | ≥ 55° | 61.9° | 62.3° | 61.4° | fast, 125 °C |
 | linearity_500k | ≤ 0.2 % FS | 0.0001 % FS | 0.0001 % FS | 0.0002 % FS | fast, 125 °C |
-| pd_supply_current | ≤ 200 nA | 29.5 nA | 28.3 nA | 27.6 nA | fast, 125 °C |
+| pd_supply_current | ≤ 200 nA | 29.5 nA | 28.3 nA | 29.2 nA | fast, 125 °C |
 | pd_output_leakage | ≤ 10 nA | 3.27 nA | 2.90 nA | 2.84 nA | fast, 125 °C |
-| active_supply_current | ≤ 360 µA | 142.5 µA | 142.4 µA | 142.4 µA | tt, 3.9 MΩ range at 0.7 µA |
-| startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | 1.10 nA | fast |
-| noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | 299 µV rms | fast, 27 °C |
-| psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | 40.5 dB | fast |
+| active_supply_current | ≤ 360 µA | 142.5 µA | 142.4 µA | 145.4 µA | tt, 3.9 MΩ range at 0.7 µA |
+| startup_powered_down | ≤ 10 nA | 0.89 nA | 0.88 nA | 1.09 nA | fast |
+| noise_3m9 (stretch) | ≤ 400 µV rms | 295 µV rms | 293 µV rms | 298 µV rms | fast, 27 °C |
+| psrr_100k (stretch) | ≥ 40 dB | 44.0 dB | 40.8 dB | 40.8 dB | fast |
 | model_gain_500k | ±1 % | -0.0004 % | -0.0004 % | -0.0006 % | slow |
 | model_gain_3m9 | ±1 % | -0.0018 % | -0.0018 % | -0.0008 % | fast |
-| sequencer_bench | 0 failures |  | 0 | 0 | no corner |
-| sequencer_reset | 0 unknown outputs |  | 0 | 0 | no corner |
-| flow_setup_slack | ≥ 0 ns |  | 18.877 ns | 18.877 ns | slow and fast Liberty |
-| flow_hold_slack | ≥ 0 ns |  | 0.125 ns | 0.125 ns | slow and fast Liberty |
-| flow_route_violations | 0 |  | 0 | 0 |  |
+| sequencer_bench | 0 failures | | 0 | 0 | no corner |
+| sequencer_reset | 0 unknown outputs | | 0 | 0 | no corner |
+| flow_setup_slack | ≥ 0 ns | | 18.877 ns | 18.877 ns | slow and fast Liberty |
+| flow_hold_slack | ≥ 0 ns | | 0.125 ns | 0.125 ns | slow and fast Liberty |
+| flow_route_violations | 0 | | 0 | 0 | |
 
-The raw offset sigma is 0.61 mV with every leaf extracted. Over the 27 wake runs OUT settles within 17.0 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.5 dB at fast, 41.2 dB at tt and 42.2 dB at slow, so the 46 dB aim is not met, and the row keeps 0.5 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
+The raw offset sigma is 0.61 mV with every leaf extracted. Over the 27 wake runs OUT settles within 16.9 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.8 dB at fast, 41.5 dB at tt and 42.5 dB at slow, so the 46 dB aim is not met, and the row keeps 0.8 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
 
-Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
+Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. With VDD ramped from 0 V over 200 µs and EN already high, READY rises at 3.11 V at tt, 3.14 V at fast and only once VDD has reached its 3.0 V at slow, and it never rises with IBIAS at 0 (N3). `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
 
 ### Corner crossings
 
-Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 7 minutes on 4 cores). `crossings/results.rst` holds the table from commit 7fb388c, with the op-amp extracted and the 14-count READY. Every row was met at every crossing. The crossings have not been rerun since every leaf was drawn and the range gates halved. The least follower margin was 75.1° and the least TIA margin 61.7° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.1 µs before READY in every wake run (sf, 3.6 V, 125 °C, 10 nA).
+Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 8 minutes on 4 cores). `crossings/results.rst` holds the table from commit bcff5cb, with every leaf extracted and the detector in the channel. Every row was met at every crossing. The least follower margin was 74.6° (ff, 3.0 V, 125 °C, bcs passives) and the least TIA margin 60.8° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.7 µs before READY in every wake run (sf, 3.6 V, 125 °C, wcs passives, 0.5 µA).
 
 ### Planted faults
 
@@ -188,6 +194,7 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
 | Drain straps of the trim DAC array stopping one row short, so the top row of units is left open | tests/faults/trimdac_top_row_straps.patch | lvs in signoff/leaves.toml |
 | One rppd strip of the 500 kΩ branch at a tenth of its length, drawn so by the bank's script, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
 | READY taken straight from its register, so it no longer falls when RANGE changes | tests/faults/seq_ready_ungated.patch | sequencer_bench in signoff/tia.toml |
+| The VDD-good divider's four lower strips drawn 48.6 µm long for 40.6 µm, so both taps take a larger share of VDD and the rising threshold falls to about 2.39 V | tests/faults/vddgood_divider_tap.patch | vddgood_rising_min in signoff/leaves.toml |
 
 ## Running it
 
@@ -214,21 +221,28 @@ make test
 
 The benches are plain ngspice decks in `benches/`. Supplies, references, trim pins and the host clock come from includes in `benches/lib`, so a deck shows only its stimulus, its load and its measurement. Each feeds the channel from an hv NMOS sense mirror with 10 pF at IN, loads OUT with 20 pF, drives pins through 1 kΩ, and divides gains by the current measured at IN. Benches with logic run `rtl/seq.sv` in Icarus through d_cosim, and each sequencer output reaches its level shifter through an sg13g2_buf_1 simulated as transistors. The others hold the enables static from VDDL through the level shifters.
 
-| Bench | Measures |
-|---|---|
-| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance |
-| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA |
-| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE |
-| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature |
-| trimrange | offset at codes 0, 16 and 31, and the code step |
-| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF |
-| tia_loop | loop gain in each range, opened at the op-amp's inverting gate |
-| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet |
-| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD |
-| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported |
-| startup | supplies ramped in reset, then VDD lost and ramped late with EN high |
-| noise, psrr | stretch rows from .noise and .ac, and the noise spectrum of each range |
-| model | command bench: block runs for the model's parameters, model against the transistor channel |
-| sequencer, flow | command benches without corners: the cocotb bench and reset test, and the stock OpenROAD flow |
+| Bench | Measures | Runs | CPU each (s) | CPU (min) |
+|---|---|---|---|---|
+| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 61.4 | 3.1 |
+| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 25.4 | 11.4 |
+| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 46.3 | 6.9 |
+| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.7 | 8.9 |
+| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 5.0 | 0.8 |
+| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 7.8 | 1.2 |
+| tia_loop | loop gain in each range, opened at the op-amp's inverting gate | 9 | 13.0 | 2.0 |
+| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 23.3 | 3.5 |
+| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 52.2 | 2.6 |
+| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 42.9 | 0.7 |
+| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 41.6 | 2.1 |
+| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 67.6 | 3.4 |
+| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 16.5 | 0.8 |
+| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 4.2 | 0.2 |
+| psrr | stretch row from .ac | 3 | 12.7 | 0.6 |
+| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 34.8 | 1.7 |
+| sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.6 | 0.0 |
+| flow | command bench without corners: the stock OpenROAD flow | 1 | 70.1 | 1.2 |
+| all | | 299 | | 51.1 |
+
+The runs and CPU times come from `signoff run signoff/tia.toml --only spec` on commit bcff5cb in a clean clone on 8 cores, which took 3,005 s user and 63 s system, 51.1 CPU-minutes in all (7 min 4 s). `tools/bench_times.py` shares that total out over the benches in proportion to each run's span, since signoff gives each run one core. The same rows took 107 CPU-minutes on commit 9e6eb69. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
 Figures that a deck cannot measure cleanly (settling, rail distance, phase margin, linearity) come from `python3 -m okasense.post`, which the configuration runs after each deck.
