@@ -213,7 +213,7 @@ Transient steps were set by the print step
 ------------------------------------------
 
 - Seen on commit 9e6eb69: the transient decks gave 20 ns as their print step and no largest step, so ngspice never stepped further than 20 ns, and range forced a largest step of 20 ns over 160 us.
-- Fix: every transient deck of the channel prints at 100 ns and sets no largest step, since the step control already follows the gate edges of a range change. wake records 45 us and range 100 us, which is what their figures read. The decks relax reltol from the configuration's 1e-4 (kept for the offsets) to 1e-3, since settling, currents and gains need a node to 0.1 % (convert to 5e-4, below).
+- Fix: every transient deck of the channel printed at 100 ns and set no largest step, since the step control already follows the gate edges of a range change. Five decks have since gone further, below. wake records 45 us and range 100 us, which is what their figures read. The decks relax reltol from the configuration's 1e-4 (kept for the offsets) to 1e-3, since settling, currents and gains need a node to 0.1 % (convert to 5e-4, below).
 - Figures under both settings at the corner where each is worst (``signoff sim`` of the one bench and corner):
 
   ==========================================  ===============  ===============
@@ -248,7 +248,7 @@ Channel rows over 60 CPU-minutes with the detector in
 
 - Seen in ``signoff run signoff/tia.toml --only spec`` on commit ab6ddd2 in a clean clone: 3,654 s user and 59 s system, 61.9 CPU-minutes, against 60. Every row was met. The new vdd_ramp bench took 4.9 minutes of it.
 - Cause: ngspice's default sparse solver, and a largest step of 0.1 us in decks whose figures are averages over microseconds or edges of the sequencer.
-- Fix: the channel configuration selects KLU. A wake run at slow, 27 C took 31.0 s on KLU and 39.1 s on the sparse solver with the same 1,789 time points, and gave the same settling to the last digit. KLU has no .noise, so the noise deck and the model's amplifier deck go back to the sparse solver. The largest step is 0.25 us in wake and 0.5 us in powerdown, startup, no_ibias and vdd_ramp. With the steps alone, on the sparse solver, every figure of powerdown, startup and no_ibias at the three corners agreed within 0.0005 nA, vdd_ramp within 0.1 mV, and OUT's settling in the nine wake runs at slow within 0.013 us, with READY unchanged (``signoff sim`` of each bench on the tree of commit ab6ddd2 with the changed decks).
+- Fix: the channel configuration selects KLU. A wake run at slow, 27 C, repeated by hand in a copy of its run folder, took 31.0 s on KLU and 39.1 s on the sparse solver with the same 1,789 time points, and gave the same settling to the last digit. KLU has no .noise, so the noise deck and the model's amplifier deck go back to the sparse solver. The largest step is 0.25 us in wake and 0.5 us in powerdown, startup, no_ibias and vdd_ramp. With the steps alone, on the sparse solver, every figure of powerdown, startup and no_ibias at the three corners agreed within 0.0005 nA, vdd_ramp within 0.1 mV, and OUT's settling in the nine wake runs at slow within 0.013 us, with READY unchanged (``signoff sim`` of each bench on the tree of commit ab6ddd2 with the changed decks).
 - Every row at every corner, sparse solver and 0.1 us steps against KLU and the new steps (``signoff run signoff/tia.toml --only spec`` in clean clones of commits ab6ddd2 and 28544c1): the trimmed offsets moved by at most 38 nV, the loop margins by at most 0.0006 degrees, start-up leakage by 0.0002 nA, linearity and supply rejection in the last printed digit, and no other row except power-down at tt, 125 C, which is discussed above. The whole rows took 56.0 CPU-minutes on 28544c1. The range deck then went to a largest step of 0.25 us as well, which moved its settling by 0.02 us and its rail margin by 50 uV at fast, 125 C and slow, 125 C (``signoff sim`` of the range bench on the tree of 28544c1 with the changed deck), and the rows took 51.1 CPU-minutes on commit bcff5cb.
 
 Detector threshold spread over 20 samples
@@ -264,3 +264,10 @@ Detector decided late at slow
 - Seen in the vddgood_valid bench at slow on the schematic: 1.53 us to 1.67 us from the enable to a valid output with VDD 50 mV over each sample's threshold, against 2 us.
 - Cause: out1 first rises with the pair's whole current while the mirror's diode charges, then falls on the pair's imbalance of a few nA from 3.5 mV of overdrive. At slow, -40 C the decision NMOS needs out1 down to about 0.75 V, and its 8 um2 gate was a large part of out1's load.
 - Fix: the decision NMOS at 0.5 um by 1 um, which gave 0.59 us to 0.63 us on the schematic. The extraction's wiring took that to 1.66 us to 1.93 us, so the tail went from 0.6 uA to 0.9 uA, which gives 1.47 us to 1.68 us extracted. The detector then draws 4.58 uA at fast, 125 C, against its 5 uA row. Parking out1 low in power-down would have been faster, but out2 would then go high before out1 had risen, and with the hysteresis switched the detector could hold on to a VDD inside its hysteresis band.
+
+Detector over the small leaves' area budget
+-------------------------------------------
+
+- Seen in the leaves' configuration (signoff run on commit bcff5cb): the detector is 43.2 um by 67.8 um, 2,927 um2, and with the bias, trim DAC and five shifters the goal small_leaves_area_um2 reads 14,085 um2 against 12,000 um2.
+- Cause: the other leaves leave the detector 842 um2. Its divider array takes about 630 um2 at the kit's least strip pitch, and its transistors about 150 um2 of bare gate, most of it in the input pair and mirror that hold the threshold window. Four rows of guarded devices with their own tracks and spines take the rest.
+- Not fixed. One layout has been drawn. 6,266 um2 of the op-amp's budget is unused (18,734 um2 of 25,000), and every leaf together takes 46,302 um2 of the channel macro's 70,000 um2. The goal stays open in ``signoff/pending``.

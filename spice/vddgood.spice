@@ -29,7 +29,7 @@ xrt11 r3 tpd vss rhigh w=0.5u l=40.8u b=0
 xrt12 tpd r1 vss rhigh w=0.5u l=40.8u b=0
 xrt13 r1 t1 vss rhigh w=0.5u l=40.8u b=0
 * Hysteresis step between the two taps: 1.6 squares against 81 below, 2 % of the
-* threshold, about 55 mV.
+* threshold, 60 mV at tt.
 xrh t1 t2 vss rhigh w=0.5u l=0.8u b=0
 xrb1 t2 b1 vss rhigh w=0.5u l=40.6u b=0
 xrb2 b1 vss vss rhigh w=0.5u l=40.6u b=0

@@ -71,7 +71,7 @@ Every analog leaf is drawn by a short script of its own in `layout/`. Each scrip
 | downshift | layout/downshift.py | 7.3 × 35.4 | 257 | |
 | bias, trimdac, vddgood and five shifters | | | 14,085 | 12,000 |
 
-The areas are signoff's (CELL.area_um2 in the leaves' configuration, signoff run on commit bcff5cb, and in the op-amp's, on commit 8909def). The bank is folded to 1.77 to 1. The small leaves exceed their shared budget by 2,085 µm², mostly in the detector, whose divider array takes about 630 µm² and whose four transistor rows take over 1,000 µm² in guard rings alone. The goal small_leaves_area_um2 in `signoff/leaves.toml` holds them to the budget, and it stays open in `signoff/pending`. Every leaf together takes 46,302 µm² of the channel macro's 70,000 µm².
+The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configurations, signoff runs on commit bcff5cb). The bank is folded to 1.77 to 1. The small leaves exceed their shared budget by 2,085 µm², mostly in the detector, whose divider array takes about 630 µm² and whose four guarded transistor rows take most of the rest. The goal small_leaves_area_um2 in `signoff/leaves.toml` holds them to the budget, and it stays open in `signoff/pending`. Every leaf together takes 46,302 µm² of the channel macro's 70,000 µm².
 
 ### Op-amp
 
@@ -118,7 +118,7 @@ The leaves' own configuration `signoff/leaves.toml` holds each of them to zero D
 
 The trim DAC row read 0.121 step on commit 8909def, when its end dummies were 1 µm long. With the dummies drawn as whole units the largest step error is 0.132 step, on another sample. The planted fault tests/faults/vddgood_divider_tap.patch lengthens the divider's lower strips, which puts the rising threshold at about 2.39 V, and the vddgood_rising_min row catches it.
 
-`signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.9° into 20 pF at its worst (signoff run on commit 8909def).
+`signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.8° into 20 pF at its worst, fast, -40 °C (signoff run on commit bcff5cb).
 
 ## Model
 
@@ -215,7 +215,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, and `make signoff CONFIG=signoff/leaves.toml` that of the other leaves. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the three configurations, which took 39 min 42 s on 8 cores in a clean clone with an empty HOME (commit 79b3cdb). Most of it is the channel configuration. Its benches simulate every leaf as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, and `make signoff CONFIG=signoff/leaves.toml` that of the other leaves. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the three configurations, which took 12 min 0 s on 8 cores in a clean clone with an empty HOME (commit 5863e17, 4,270 s user and 87 s system). Most of it is the channel configuration. Its benches simulate every leaf as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
