@@ -352,7 +352,7 @@ A divider of VDD (1:14.1) is compared with VREF by a PMOS-input comparator with 
 
 The detector compares with VREF itself, so with VREF missing it cannot tell whether VDD is good. With VREF at 0 V the output of the nominal detector stayed above half of VDD from 0.18 V upwards on a DC sweep of VDD at tt, 27 °C, so it passes amp_on at any VDD.
 
-The figures come from the leaves' configuration (``signoff run signoff/leaves.toml`` on commit bcff5cb), with the detector extracted from its layout. Threshold rows ran at tt, slow and fast, at -40 °C, 27 °C and 125 °C, each over 20 fixed-seed mismatch samples. Typical is the nominal detector at tt, 27 °C, from ``signoff sim`` of the same benches without mismatch. The decision time is measured with each sample's VDD 50 mV over its own rising threshold.
+The figures come from the leaves' configuration (``signoff run signoff/leaves.toml`` on commit bcff5cb), with the detector extracted from its layout. Threshold rows ran at tt, slow and fast, at -40 °C, 27 °C and 125 °C, each over 20 fixed-seed mismatch samples. Typical is the nominal detector at tt, 27 °C, from ``signoff sim`` of the same benches without mismatch on the same commit. The decision time is measured with each sample's VDD 50 mV over its own rising threshold.
 
 =============================================  ======  ======  ======  ======
 Parameter                                      Min     Typ     Max     Unit

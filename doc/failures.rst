@@ -270,4 +270,4 @@ Detector over the small leaves' area budget
 
 - Seen in the leaves' configuration (signoff run on commit bcff5cb): the detector is 43.2 um by 67.8 um, 2,927 um2, and with the bias, trim DAC and five shifters the goal small_leaves_area_um2 reads 14,085 um2 against 12,000 um2.
 - Cause: the other leaves leave the detector 842 um2. Its divider array takes about 630 um2 at the kit's least strip pitch, and its transistors about 150 um2 of bare gate, most of it in the input pair and mirror that hold the threshold window. Four rows of guarded devices with their own tracks and spines take the rest.
-- Not fixed. One layout has been drawn. 6,266 um2 of the op-amp's budget is unused (18,734 um2 of 25,000), and every leaf together takes 46,302 um2 of the channel macro's 70,000 um2. The goal stays open in ``signoff/pending``.
+- Not fixed. One layout has been drawn. Merging its two NMOS rows into one, in a scratch copy of layout/vddgood.py with the divider array moved west to stay over the spines, made the cell 77.8 um by 60.4 um, 4,694 um2, because the merged row is far wider than the 42 um divider array, so it was not kept. 6,266 um2 of the op-amp's budget is unused (18,734 um2 of 25,000), and every leaf together takes 46,302 um2 of the channel macro's 70,000 um2. The goal stays open in ``signoff/pending``.

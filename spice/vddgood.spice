@@ -49,7 +49,7 @@ XS2 sense out2b t2 vss sg13_hv_nmos w=0.3u l=0.45u
 * a unit, 0.3 uA. XNRS breaks it in power-down.
 XNRS xr en vss vss sg13_hv_nmos w=0.3u l=0.45u
 XNR pb ibias xr vss sg13_hv_nmos w=1u l=12u
-XPD pb pb vdd vdd sg13_hv_pmos w=1u l=4u
+XPD pb pb vdd vdd sg13_hv_pmos w=1u l=4u ; same L as XPT and XP4, which mirror its 0.3 uA by their widths
 * Tail 0.9 uA, the pair in weak inversion. With 3.5 mV of overdrive (N5) the extracted
 * detector decides in 1.7 us at slow, within the 2 us BIAS step, against 1.9 us at 0.6 uA.
 XPT tail pb vdd vdd sg13_hv_pmos w=1.5u l=4u m=2
@@ -74,8 +74,8 @@ XN2 out1 d2 vss vss sg13_hv_nmos w=3u l=6u
 XP4 out2 pb vdd vdd sg13_hv_pmos w=1u l=4u
 XN3 out2 out1 vss vss sg13_hv_nmos w=0.5u l=1u
 XNPD out2 tpd vss vss sg13_hv_nmos w=0.3u l=20u
-XNPK out2 enb vss vss sg13_hv_nmos w=0.3u l=0.45u
-XIOP out2b out2 vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+XNPK out2 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ; parking only, minimum
+XIOP out2b out2 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; drives only XS2's gate, minimum
 XION out2b out2 vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * OUTPUT

@@ -245,4 +245,17 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 
 The runs and CPU times come from `signoff run signoff/tia.toml --only spec` on commit bcff5cb in a clean clone on 8 cores, which took 3,005 s user and 63 s system, 51.1 CPU-minutes in all (7 min 4 s). `tools/bench_times.py` shares that total out over the benches in proportion to each run's span, since signoff gives each run one core. The same rows took 107 CPU-minutes on commit 9e6eb69. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
+The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the signoff run of `signoff/leaves.toml` on commit bcff5cb, where each run had one core. That run was not timed as a whole, so these are spans, not measured CPU:
+
+| Bench | Runs | Span each (s) | Spans (min) |
+|---|---|---|---|
+| vddgood_threshold | 180 | 4.1 | 12.4 |
+| trimdac_dnl | 20 | 17.4 | 5.8 |
+| vddgood_valid | 20 | 4.0 | 1.3 |
+| vddgood_supply | 9 | 3.8 | 0.6 |
+| bias_ratio | 3 | 7.3 | 0.4 |
+| lshift | 2 | 11.3 | 0.4 |
+| downshift | 2 | 5.0 | 0.2 |
+| bank_leakage | 1 | 1.7 | 0.0 |
+
 Figures that a deck cannot measure cleanly (settling, rail distance, phase margin, linearity) come from `python3 -m okasense.post`, which the configuration runs after each deck.
