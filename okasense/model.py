@@ -14,6 +14,7 @@ SETTLE_TOLERANCE = 0.01  # OUT within 1 % of its final value
 # SEQUENCER COUNTS
 CLOCK_PERIOD = 1e-6
 EN_SYNC = 2      # flops between EN and the state register
+CH_SYNC = 2      # flops between CH and the state register of seq4
 BIAS_COUNT = 2
 WAKE_COUNT = 3   # clocks with both gates closed after amp_en
 AMP_OK_SYNC = 2  # flops on the returned amp_en
@@ -113,6 +114,12 @@ def transimpedance(parameters, range_hi):
     return parameters.branch(range_hi).total * gain / (1 + gain)
 
 
+def settled_out(parameters, current, range_hi, code=trim.MIDDLE_CODE):
+    """Final OUT with the op-amp's offset at a trim code and the bank's leakage through the selected branch."""
+    offset = parameters.offset + (code - trim.MIDDLE_CODE) * parameters.code_step
+    return VREF + offset + (current + parameters.leakage) * transimpedance(parameters, range_hi)
+
+
 # CLOSED LOOP
 # A one-pole op-amp A = wu/s around Rf || Cf, with Cin at IN, gives
 #   OUT/I   = Rf / D(s)
@@ -167,29 +174,43 @@ def parallel(first, second):
 
 
 # WAKE AND RANGE CHANGE
-def ready_time():
-    """READY after EN: synchroniser, state register, bias count, amp_ok synchroniser and settle count."""
-    return FIRST_EDGE + (EN_SYNC + BIAS_COUNT + AMP_OK_SYNC + SETTLE_COUNT) * CLOCK_PERIOD
+def ready_time(sync=EN_SYNC):
+    """READY after EN, or after CH with CH_SYNC: synchroniser, state register, bias count, amp_ok synchroniser
+    and settle count."""
+    return FIRST_EDGE + (sync + BIAS_COUNT + AMP_OK_SYNC + SETTLE_COUNT) * CLOCK_PERIOD
 
 
-def wake(parameters, current, start=VREF, range_hi=True):
+def wake(parameters, current, start=VREF, range_hi=True, sync=EN_SYNC):
     """OUT settling and READY after EN, in microseconds.
 
-    The loop is taken as linear from amp_en, with OUT starting at VREF. Both branches carry the current for WAKE_COUNT clocks, then the selected one alone.
+    The loop is taken as linear from amp_en, with OUT starting at start (VREF after power-down). Both branches
+    carry the current for WAKE_COUNT clocks, then the selected one alone.
     """
     both = parallel(parameters.low.total, parameters.high.total)
     both_capacitance = parameters.low.capacitance + parameters.high.capacitance
     selected = parameters.branch(range_hi)
 
-    amp_en = FIRST_EDGE + (EN_SYNC + BIAS_COUNT) * CLOCK_PERIOD
+    amp_en = FIRST_EDGE + (sync + BIAS_COUNT) * CLOCK_PERIOD
     natural, damping = denominator(both, both_capacitance, parameters.unity_hz)
     joined = value_after(start, VREF + current * both, natural, damping, WAKE_COUNT * CLOCK_PERIOD)
 
     final = VREF + current * selected.total
     natural, damping = denominator(selected.total, selected.capacitance, parameters.unity_hz)
     out = amp_en + WAKE_COUNT * CLOCK_PERIOD + settling_time(joined, final, natural, damping)
-    ready = ready_time()
+    ready = ready_time(sync)
     return {"out_settle_us": out * 1e6, "ready_us": ready * 1e6, "wake_us": max(out, ready) * 1e6}
+
+
+def channel_switch(parameters, old_current, new_current, old_range_hi=True, new_range_hi=True):
+    """OUT settling and READY after CH changes on tia4, in microseconds.
+
+    seq4 runs the new channel through the counts of a wake, with CH in place of EN. No channel drives
+    OUT from the old amp_en falling to the new one rising, and the ADC input holds the old channel's
+    OUT meanwhile, so the new loop starts from there.
+    """
+    held = VREF + old_current * parameters.branch(old_range_hi).total
+    new = wake(parameters, new_current, start=held, range_hi=new_range_hi, sync=CH_SYNC)
+    return {"out_settle_us": new["out_settle_us"], "ready_us": new["ready_us"], "switch_us": new["wake_us"]}
 
 
 def range_change(parameters, current, to_high):

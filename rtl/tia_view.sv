@@ -31,11 +31,8 @@ module tia_view #(
     output logic       READY,
     input  real        in_current,   // out of IN (A)
     output real        out_voltage,  // holds its last value while out_driven is low
-    output logic       out_driven = 1'b0
+    output logic       out_driven
 );
-
-    localparam int  MIDDLE_CODE = 16;
-    localparam real PI          = 3.141592653589793;
 
     // SEQUENCER
     logic bias_en, amp_en, sel_lo, sel_hi, amp_ok;
@@ -45,96 +42,17 @@ module tia_view #(
         .bias_en(bias_en), .amp_en(amp_en), .sel_lo(sel_lo), .sel_hi(sel_hi), .ready(READY)
     );
 
-    // VDD is taken as good, so the detector passes amp_en whenever the bias runs.
-    assign #(RETURN_DELAY_NS) amp_ok = amp_en & bias_en;
-
-    // CLOSED LOOP
-    // OUT follows 1 / D(s) of okasense.model.denominator towards VREF + offset + I Z, with Z the closed
-    // branches in parallel. The state is OUT and its slope, stepped by the trapezoidal rule.
-    real        slope = 0.0;       // dOUT/dt (V/s)
-    real        target = VREF;     // settled OUT of the running interval
-    real        natural = 0.0;     // rad/s
-    real        damping = 0.0;
-    real        updated_ns = 0.0;  // time of the last step
-    logic [1:0] gates = 2'b00;     // sel_hi and sel_lo of the running interval
-
-    initial out_voltage = VREF;
-
-    task automatic integrate(input real step);
-        real error, first, second, determinant;
-
-        error       = out_voltage - target;
-        first       = error + 0.5 * step * slope;
-        second      = slope - 0.5 * step * natural * (natural * error + 2.0 * damping * slope);
-        determinant = 1.0 + step * damping * natural + 0.25 * step * step * natural * natural;
-        error       = (first * (1.0 + step * damping * natural) + 0.5 * step * second) / determinant;
-        slope       = (second - 0.5 * step * natural * natural * first) / determinant;
-        out_voltage = target + error;
-    endtask
-
-    // Takes the pins for the interval that starts now.
-    task automatic sample_pins();
-        real conductance, capacitance, resistance, unity;
-
-        if (amp_en !== 1'b1) begin
-            out_driven = 1'b0;
-            return;
-        end
-
-        // The loop starts from VREF as okasense.model.wake takes it, because a view cannot see what
-        // another channel left on a shared net.
-        if (!out_driven) begin
-            out_voltage = VREF;
-            slope       = 0.0;
-            out_driven  = 1'b1;
-        end
-
-        // Every gate change restarts the loop from rest at the present OUT, as the model's wake and
-        // range change do. The circuit keeps the slope, which is 2 pi UNITY_HZ (VREF - V(IN)), and that
-        // moves the settling after a change into 500 kOhm by up to about 0.3 us at tt and slow.
-        if ({sel_hi, sel_lo} !== gates) begin
-            gates = {sel_hi, sel_lo};
-            slope = 0.0;
-        end
-
-        conductance = 0.0;
-        capacitance = 0.0;
-        if (sel_lo === 1'b1) begin
-            conductance += 1.0 / (LOW_RESISTANCE + LOW_GATE);
-            capacitance += LOW_CAPACITANCE;
-        end
-        if (sel_hi === 1'b1) begin
-            conductance += 1.0 / (HIGH_RESISTANCE + HIGH_GATE);
-            capacitance += HIGH_CAPACITANCE;
-        end
-
-        // OUT holds with both gates open, which the sequencer never does with amp_en high
-        if (conductance == 0.0) begin
-            target  = out_voltage;
-            natural = 0.0;
-            damping = 0.0;
-            return;
-        end
-
-        resistance = 1.0 / conductance;
-        target  = VREF + OFFSET + (int'(TRIM) - MIDDLE_CODE) * CODE_STEP
-                + (in_current + LEAKAGE) * resistance * OPEN_LOOP_GAIN / (1.0 + OPEN_LOOP_GAIN);
-        unity   = 2.0 * PI * UNITY_HZ;
-        natural = $sqrt(unity / (resistance * (capacitance + SOURCE_CAPACITANCE)));
-        damping = 0.5 * natural * (resistance * capacitance + 1.0 / unity);
-    endtask
-
-    task automatic advance();
-        if (out_driven) integrate(($realtime - updated_ns) * 1e-9);
-        updated_ns = $realtime;
-        sample_pins();
-    endtask
-
-    // STEPS
-    // A pin change ends the running step early, so a gate change takes effect at its own time and not
-    // on the step grid. Two calls at one time leave the same state in either order.
-    always #(TIME_STEP_NS) advance();
-
-    always @(amp_en, sel_lo, sel_hi, TRIM, in_current) advance();
+    // ANALOG CHANNEL
+    // A lone channel always wakes from VREF, as okasense.model.wake takes it, whatever it left on OUT.
+    tia_macro_view #(
+        .LOW_RESISTANCE(LOW_RESISTANCE), .LOW_GATE(LOW_GATE), .LOW_CAPACITANCE(LOW_CAPACITANCE),
+        .HIGH_RESISTANCE(HIGH_RESISTANCE), .HIGH_GATE(HIGH_GATE), .HIGH_CAPACITANCE(HIGH_CAPACITANCE),
+        .OPEN_LOOP_GAIN(OPEN_LOOP_GAIN), .UNITY_HZ(UNITY_HZ), .OFFSET(OFFSET), .CODE_STEP(CODE_STEP),
+        .LEAKAGE(LEAKAGE), .VREF(VREF), .SOURCE_CAPACITANCE(SOURCE_CAPACITANCE), .TIME_STEP_NS(TIME_STEP_NS),
+        .RETURN_DELAY_NS(RETURN_DELAY_NS)
+    ) analog (
+        .bias_en(bias_en), .amp_en(amp_en), .sel_lo(sel_lo), .sel_hi(sel_hi), .amp_ok(amp_ok), .trim(TRIM),
+        .in_current(in_current), .start_voltage(VREF), .out_voltage(out_voltage), .out_driven(out_driven)
+    );
 
 endmodule

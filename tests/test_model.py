@@ -1,18 +1,27 @@
 import dataclasses
+import importlib.util
 import math
 import pathlib
+import re
 
 import numpy
 import pytest
 
 from okasense import model
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
 @pytest.fixture
 def parameters():
     return model.load(CASES / "model_parameters.json")
+
+
+# the model bench at tt, from the signoff run of the channel on commit 6e0642c
+@pytest.fixture
+def typical():
+    return model.load(CASES / "view_tt.json")
 
 
 # TRANSIMPEDANCE
@@ -82,6 +91,57 @@ def test_wake_at_zero_current(parameters):
 def test_wake_grows_with_time_constant(parameters):
     slower = dataclasses.replace(parameters, high=dataclasses.replace(parameters.high, capacitance=1e-12))
     assert model.wake(slower, 0.25e-6)["out_settle_us"] > model.wake(parameters, 0.25e-6)["out_settle_us"]
+
+
+def test_settled_out_adds_trimmed_offset_and_leakage(parameters):
+    leaky = dataclasses.replace(parameters, leakage=1e-9)
+    expected = model.VREF + 3.5e-3 - 2 * 1e-3 + 0.251e-6 * model.transimpedance(leaky, range_hi=True)
+    assert model.settled_out(leaky, 0.25e-6, range_hi=True, code=14) == pytest.approx(expected, rel=1e-12)
+
+
+# CHANNEL SWITCH
+def test_counts_are_those_of_seq4():
+    source = (ROOT / "rtl" / "seq4.sv").read_text()
+    counts = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)", source)}
+    spec = importlib.util.spec_from_file_location("seq4_model", ROOT / "benches" / "seq4" / "seq4_model.py")
+    seq4_model = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(seq4_model)
+    for name in ("BIAS_COUNT", "WAKE_COUNT", "MAKE_COUNT", "SETTLE_COUNT"):
+        assert getattr(model, name) == counts[name], name
+    assert model.CH_SYNC == model.AMP_OK_SYNC == seq4_model.SYNC_STAGES
+
+
+def test_switch_ready_time():
+    # CH at 0.5 us before an edge, then 2 + 2 + 2 + 14 clocks, as after EN
+    assert model.ready_time(model.CH_SYNC) == pytest.approx(20.5e-6, rel=1e-12)
+
+
+def test_switch_from_vref_is_a_wake(typical):
+    switch = model.channel_switch(typical, old_current=0.0, new_current=0.25e-6)
+    wake = model.wake(typical, 0.25e-6)
+    assert switch["out_settle_us"] == pytest.approx(wake["out_settle_us"], rel=1e-12)
+    assert switch["switch_us"] == pytest.approx(wake["wake_us"], rel=1e-12)
+
+
+def test_switch_starts_from_the_held_level(typical):
+    # 0.5 uA in 3.9 MOhm leaves OUT at about 2.15 V on the ADC input
+    switch = model.channel_switch(typical, old_current=0.5e-6, new_current=10e-9, old_range_hi=True,
+                                  new_range_hi=False)
+    held = model.VREF + 0.5e-6 * typical.high.total
+    assert held == pytest.approx(2.15, abs=1e-3)
+    wake = model.wake(typical, 10e-9, start=held, range_hi=False)
+    assert switch["out_settle_us"] == pytest.approx(wake["out_settle_us"], rel=1e-12)
+    assert switch["out_settle_us"] > model.wake(typical, 10e-9, range_hi=False)["out_settle_us"]
+
+
+@pytest.mark.parametrize("old_current, new_current, out_settle_us", [(0.5e-6, 10e-9, 11.59), (10e-9, 0.5e-6, 13.40)])
+def test_switch_between_500na_and_10na(typical, old_current, new_current, out_settle_us):
+    # the tia4 row: both channels in 3.9 MOhm, READY at most 25 us after CH
+    switch = model.channel_switch(typical, old_current, new_current)
+    assert switch["out_settle_us"] == pytest.approx(out_settle_us, abs=0.01)
+    assert switch["ready_us"] == pytest.approx(20.5, rel=1e-12)
+    assert switch["switch_us"] == pytest.approx(20.5, rel=1e-12)
+    assert switch["switch_us"] <= 25.0
 
 
 def test_range_change_at_zero_current(parameters):

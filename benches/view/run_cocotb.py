@@ -8,8 +8,8 @@ sys.path.insert(0, str(ROOT))
 
 from okasense import model  # noqa: E402
 
-SOURCES = [ROOT / "benches" / "view" / "view_bench.sv", ROOT / "rtl" / "tia_view.sv", ROOT / "rtl" / "adc_bus.sv",
-           ROOT / "rtl" / "seq.sv"]
+SOURCES = [ROOT / "benches" / "view" / "view_bench.sv", ROOT / "rtl" / "tia_view.sv",
+           ROOT / "rtl" / "tia_macro_view.sv", ROOT / "rtl" / "adc_bus.sv", ROOT / "rtl" / "seq.sv"]
 
 
 def view_parameters(parameters):

@@ -151,13 +151,33 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ### Behavioural view
 
-`rtl/tia_view.sv` is the channel's view for digital simulation. It runs the sequencer of `rtl/seq.sv` and writes the analog part as the model's equations, so OUT settles to VREF + OFFSET + (TRIM − 16) · CODE_STEP + I · Z through the model's second-order loop in the wake-up, MAKE and BREAK. The loop is stepped every 10 ns and at every pin change, and VDD is taken as good. The parameters carry the model's names (LOW_RESISTANCE, LOW_GATE, LOW_CAPACITANCE, the same for HIGH, OPEN_LOOP_GAIN, UNITY_HZ, OFFSET, CODE_STEP, LEAKAGE) and default to the model bench's tt figures, with VREF, SOURCE_CAPACITANCE, TIME_STEP_NS and RETURN_DELAY_NS beside them. A real port cannot float, so views that share an ADC net meet in `rtl/adc_bus.sv`, which passes the one driven voltage, gives NaN while none drives and raises conflict with an `$error` when two or more do (N4). `tests/test_view.py` runs the cocotb bench in `benches/view` on the model's tt and slow parameters. It holds OUT's final value to the model within 10 µV and its 1 % settling after EN and after RANGE within one 10 ns step, and puts four views on one net, where at most one may drive, the net must read NaN in the break-before-make gap and an overlap must be flagged. The view adds these ports to the macro's logic pins:
+`rtl/tia_view.sv` is the channel's view for digital simulation. It runs the sequencer of `rtl/seq.sv` and writes the analog part as the model's equations in `rtl/tia_macro_view.sv`, so OUT settles to VREF + OFFSET + (TRIM − 16) · CODE_STEP + I · Z through the model's second-order loop in the wake-up, MAKE and BREAK. The loop is stepped every 10 ns and at every pin change, and VDD is taken as good. The parameters carry the model's names (LOW_RESISTANCE, LOW_GATE, LOW_CAPACITANCE, the same for HIGH, OPEN_LOOP_GAIN, UNITY_HZ, OFFSET, CODE_STEP, LEAKAGE) and default to the model bench's tt figures, with VREF, SOURCE_CAPACITANCE, TIME_STEP_NS and RETURN_DELAY_NS beside them. A real port cannot float, so views that share an ADC net meet in `rtl/adc_bus.sv`, which passes the one driven voltage, gives NaN while none drives and raises conflict with an `$error` when two or more do (N4). `tests/test_view.py` runs the cocotb bench in `benches/view` on the model's tt and slow parameters. It holds OUT's final value to the model within 10 µV and its 1 % settling after EN and after RANGE within one 10 ns step, and puts four views on one net, where at most one may drive, the net must read NaN in the break-before-make gap and an overlap must be flagged. The view adds these ports to the macro's logic pins:
 
 | Port | Type | Function |
 |---|---|---|
 | in_current | real input | current out of IN (A) |
 | out_voltage | real output | OUT (V), held at its last value while out_driven is low |
 | out_driven | output | high while the output stage is on |
+
+`rtl/tia4_view.sv` is the view of the four-channel macro. It runs `rtl/seq4.sv` unchanged on four `tia_macro_view` channels, which follow its enables, and meets their outputs in `adc_bus`. While no channel drives, the ADC input keeps the OUT of the channel that drove last, and the next channel starts its loop from there (a lone `tia_view` starts from VREF). `okasense.model.channel_switch` takes a switch the same way, as a wake of the new channel from the old one's OUT with CH in place of EN. Between 0.5 µA and 10 nA in 3.9 MΩ it gives READY 20.5 µs after CH both ways, with OUT within 1 % after 11.6 µs going down and 13.4 µs going up (model bench at tt, signoff run on commit 6e0642c).
+
+| Port | Type | Function |
+|---|---|---|
+| CLK | input | 1 MHz |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | low powers every channel down |
+| CH[1:0] | input | selected channel in select mode |
+| RANGE[3:0] | input | one bit per channel, 0 selects 500 kΩ, 1 selects 3.9 MΩ |
+| SCAN | input | high for scan mode |
+| DONE | input | end of conversion from the ADC, any width |
+| TRIM[0:3][4:0] | input | offset trim code of each channel |
+| READY | output | high when the selected channel has settled |
+| READY_CH[1:0] | output | channel that READY belongs to |
+| in_current[0:3] | real input | current out of each channel's IN (A) |
+| out_voltage | real output | OUT (V), NaN while no channel or more than one channel drives |
+| out_driven | output | high while any channel's output stage is on |
+
+`tests/test_view4.py` runs the cocotb bench in `benches/view4` on those tt parameters with four different currents. In scan mode an ADC model samples OUT whenever READY is high and ends each conversion with a DONE pulse of 20 ns, 0.5 µs or 3 µs at a random phase (fixed seed), over two rounds. Each channel must be sampled once and in order, within 0.1 % of the model's final OUT. At every change of OUT, READY or out_driven, at most one view may drive, OUT must be NaN while none does, and READY must never be high while its tagged view is off. A switch from channel 0 to 1 and back in select mode must match `channel_switch` within one 10 ns step.
 
 ## Sequencer
 
@@ -256,6 +276,7 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
 | One rppd strip of the 500 kΩ branch at a tenth of its length, drawn so by the bank's script, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
 | READY taken straight from its register, so it no longer falls when RANGE changes | tests/faults/seq_ready_ungated.patch | sequencer_bench in signoff/tia.toml |
 | A channel change that starts the new channel in AMP, so its amp_en rises at the edge where the old one falls | tests/faults/seq4_break_before_make.patch | the break-before-make check of benches/seq4 (31 of 35 tests fail), in tests/test_seq4bench.py |
+| A resolver of the shared ADC net that passes the last driven voltage while no channel drives | tests/faults/adc_bus_holds_last_voltage.patch | the NaN check of benches/view4 (4 of 4 tests fail), in tests/test_view4.py |
 | The VDD-good divider's four lower strips drawn 48.6 µm long for 40.6 µm, so both taps take a larger share of VDD and the rising threshold falls to about 2.39 V | tests/faults/vddgood_divider_tap.patch | vddgood_rising_min in signoff/leaves.toml |
 
 ## Running it
