@@ -20,7 +20,7 @@ ROWS = [
     [Group("vss", "XMIN XMNS XMSN0 XMSN1 XMSN2 XMSN3 XMSN4"),
      Group("vdd", "XMIP XMSP0 XMSP1 XMSP2 XMSP3 XMSP4 XMSP5 XMSP6"), Group("vss", "XMNL1 XMNL2")],
     [Group("vdd", "D PQRYRRYRQP D", SOURCE_CASCODES), Group("vdd", "XMPB"), Group("vdd", "XMPL1 XMPL2")],
-    [Group("vdd", "D PQRYRRYRQP D", SOURCE_MIRRORS)],
+    [Group("vss", "XMSW"), Group("vdd", "D PQRYRRYRQP D", SOURCE_MIRRORS)],
 ]
 NORTH = ["itail", "icasp", "iabp", "idac", "isink", "icasn", "iabn"]  # to the op-amp and the DAC
 SUPPLIES = {"vdd": 0.8, "vss": 0.8}
