@@ -9,11 +9,16 @@ CROSSINGS_OUT ?= build/crossings
 all: rtl layout macro
 
 # SEQUENCER
-rtl: build/rtl/seq.vvp
+rtl: build/rtl/seq.vvp build/rtl/seq4.vvp
 
 build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# seq4 behind scalar ports, for d_cosim in the tia4 decks
+build/rtl/seq4.vvp: rtl/seq4.sv benches/lib/seq4_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s seq4_cosim -o $@ $^
 
 # LEAF LAYOUTS
 LEAVES := opamp bias trimdac fbank lshift downshift vddgood

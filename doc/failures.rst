@@ -295,3 +295,10 @@ READY back for two clocks after a short RANGE pulse
 - Cause: READY compared the active range with the RANGE pin alone, while the change that the pulse left in the synchroniser was still on its way to the state machine.
 - Fix: READY also needs both synchroniser stages at the active range, as rtl/seq4.sv does. The cocotb bench has a case for the pulse (range_pulse), which fails on the old RTL, and the model follows. ``signoff sim signoff/tia.toml sequencer flow --corner tt`` then met every row (setup slack 18.888 ns, hold slack 0.133 ns, no route violation, 4,133.2 um2).
 
+
+Two Icarus sequencers in one deck
+---------------------------------
+
+- Seen in the first four-channel switch deck, which woke a lone channel beside the macro through a second sequencer harness: ngspice stopped with a segmentation fault after "This VVP simulation has already run and can not be reused".
+- Cause: Icarus runs one simulation per process, so a second d_cosim instance on ``ivlng`` cannot start in the same ngspice run.
+- Fix: the lone channel takes its enables from one PWL source through a static pin, and only the macro's own sequencer runs in Icarus.

@@ -72,6 +72,16 @@ def high_from(t, v, threshold, t_start):
     return time[last] + fraction * (time[last + 1] - time[last]) - t_start
 
 
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
+    t, v = _arrays(t, v)
+    above = v > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    edges = edges[above[edges + 1] == rising]
+    fraction = (level - v[edges]) / (v[edges + 1] - v[edges])
+    return t[edges] + fraction * (t[edges + 1] - t[edges])
+
+
 def rail_margin(t, v, vdd, t_from, t_to):
     """Least distance of v from VSS (0 V) and from vdd in the window t_from..t_to."""
     t, v = _arrays(t, v)

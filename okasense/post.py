@@ -2,6 +2,8 @@ import argparse
 import re
 import sys
 
+import numpy as np
+
 from okasense import measure, waveform
 
 MICROSECOND = 1e-6
@@ -90,6 +92,39 @@ def linearity(arguments):
     return {"inl_pct_fs": 100 * measure.nonlinearity(current, out, low, high)}
 
 
+def scan(arguments):
+    """Samples of an ADC that converts from each READY rise to the DONE that follows it: the
+    sample is OUT at READY's rise and the channel's final is OUT at DONE. A failure is a sample
+    out of turn, a tag whose channel's amp_en is low or another channel's amp_en high while
+    READY is up, or a visit count other than the number of channels."""
+    record = waveform.read(arguments.file, end=arguments.end)
+    time = record[arguments.time]
+    out = record[arguments.out]
+    high = arguments.logic_high
+    tag = ((record["v(ready_ch0)"] > high).astype(int) + 2 * (record["v(ready_ch1)"] > high).astype(int))
+    amp = [record[f"v(xdut.amp{channel})"] for channel in range(arguments.channels)]
+
+    rises = measure.crossings(time, record["v(ready)"], high, rising=True)
+    dones = measure.crossings(time, record["v(done)"], high, rising=True)
+    failures, errors = 0, []
+    for visit, start in enumerate(rises):
+        later = dones[dones > start]
+        if len(later) == 0:
+            raise measure.MeasureError(f"no DONE after the READY rise at {start:g} s")
+        stop = later[0]
+        channel = int(tag[np.searchsorted(time, start)])
+        held = (time >= start) & (time <= stop)
+        failures += channel != visit % arguments.channels
+        failures += amp[channel][held].min() <= high
+        failures += sum(amp[other][held].max() > high for other in range(arguments.channels) if other != channel)
+        sample, final = np.interp(start, time, out), np.interp(stop, time, out)
+        errors.append(100 * abs(sample - final) / abs(final))
+    failures += abs(len(rises) - arguments.channels)
+    if not errors:
+        raise measure.MeasureError("READY never rose")
+    return {"scan_failures": failures, "scan_samples": len(rises), "scan_error_pct": max(errors)}
+
+
 def parser():
     main = argparse.ArgumentParser(prog="python3 -m okasense.post",
                                    description="Figures from a wrdata file, printed as 'name = number'.")
@@ -140,6 +175,12 @@ def parser():
     sub.add_argument("--current", default="i(vsense)", help="input current column")
     sub.add_argument("--out", default="v(out)", help="OUT column")
     sub.add_argument("--vdd", type=spice_number, required=True, help="supply of the run (V)")
+
+    sub = command("scan", scan, "a scan of every channel: order, tags and each sample against its channel's final")
+    timed(sub)
+    sub.add_argument("--out", default="v(out)", help="OUT column")
+    sub.add_argument("--channels", type=int, default=4, help="channels in the scan")
+    sub.add_argument("--logic-high", type=spice_number, default=0.6, help="logic threshold of READY, DONE, tags and amp_en (V)")
     return main
 
 
