@@ -295,3 +295,9 @@ READY back for two clocks after a short RANGE pulse
 - Cause: READY compared the active range with the RANGE pin alone, while the change that the pulse left in the synchroniser was still on its way to the state machine.
 - Fix: READY also needs both synchroniser stages at the active range, as rtl/seq4.sv does. The cocotb bench has a case for the pulse (range_pulse), which fails on the old RTL, and the model follows. ``signoff sim signoff/tia.toml sequencer flow --corner tt`` then met every row (setup slack 18.888 ns, hold slack 0.133 ns, no route violation, 4,133.2 um2).
 
+
+Four-channel sequencer in the flow
+----------------------------------
+
+- The first run of ``bash flow/run.sh seq4`` stopped in the timing step with "parasitics incomplete": four drivers had no parasitics. The clock tree builder had added four dummy loads (inv_1) to balance the tree, and their outputs have no net, so the SPEF holds nothing for them. ``flow/seq4.mk`` now passes the flow's tree arguments with ``-dont_use_dummy_load``.
+- The same run had its core on the whole die (69.60 um by 71.82 um). It routed without violations, but the Metal1 rails reached 0.22 um and their vias to TopMetal1 0.63 um beyond the die, so the LEF's pins and obstructions lay partly outside its own outline. The floorplan cannot start the core less than a row above the die's edge, so the core now starts one row up and the die ends 0.63 um above the top rail. To fit the budget the outputs lost their port buffers and the hold margin went from 0.1 ns to 0.05 ns (``flow/seq4.mk``).

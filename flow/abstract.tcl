@@ -1,15 +1,16 @@
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
 read_lef $platform/lef/sg13g2_tech.lef
-read_lef $::env(SEQ_LEF)
+read_lef $::env(BLOCK_LEF)
 
 # MACRO
-set master [[ord::get_db] findMaster seq]
+set block $::env(BLOCK_NAME)
+set master [[ord::get_db] findMaster $block]
 if {$master eq "NULL"} {
-  error "no macro seq in $::env(SEQ_LEF)"
+  error "no macro $block in $::env(BLOCK_LEF)"
 }
 if {[$master getType] ne "BLOCK"} {
-  error "macro seq is of class [$master getType], not BLOCK"
+  error "macro $block is of class [$master getType], not BLOCK"
 }
 
 # PINS
@@ -29,7 +30,7 @@ foreach {name type} {VDD POWER VSS GROUND} {
   }
 }
 set pins [lsort [lmap term [$master getMTerms] {$term getName}]]
-set expected [lsort [concat $::env(SEQ_PORTS) VDD VSS]]
+set expected [lsort [concat $::env(BLOCK_PORTS) VDD VSS]]
 if {$pins ne $expected} {
   error "pins {$pins} differ from the netlist's ports and supplies {$expected}"
 }

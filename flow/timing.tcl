@@ -1,4 +1,4 @@
-set results $::env(SEQ_RESULTS)
+set results $::env(BLOCK_RESULTS)
 set libs $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 # CORNERS
@@ -10,7 +10,7 @@ read_liberty -corner fast $libs/sg13g2_stdcell_fast_1p32V_m40C.lib
 # The SDC is read from the source tree, not from the flow's copy, so the derates
 # are the committed ones.
 read_db $results/6_final.odb
-read_sdc $::env(SEQ_SDC)
+read_sdc $::env(BLOCK_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
