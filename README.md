@@ -200,7 +200,26 @@ READY stays low while a changed CH, SCAN or RANGE bit of the selected channel pa
 - `python3 -m okasense.seq4bench` runs both and prints sequencer4_bench (failed tests) and sequencer4_reset (unknown output bits), and `--rtl` runs another source. `tests/test_seq4bench.py` runs it in `make test`, checks that the counts in `rtl/seq4.sv`, `rtl/seq.sv` and the model agree, and runs the planted fault (Planted faults, below).
 - The bench took 2.2 s user and 0.2 s system under `/usr/bin/time`, and `tests/test_seq4bench.py`, which runs it twice, 5.8 s user and 0.5 s system.
 
-The block has not been through the flow yet. Yosys with the kit's typical Liberty (synth, dfflibmap and abc) gives 3,932 µm² of cells, 53 of them flops, against 1,959 µm² for `seq` with the same script, so it needs 79 % utilisation to fit the block's budget of 5,000 µm², where the architecture's estimate of 3,700 µm² needed 74 %. The counters are kept as narrow as their counts for that reason.
+`bash flow/run.sh seq4` takes the block through the flow of `seq`, with its floorplan in `flow/seq4.mk` and its constraints in `flow/seq4.sdc`. The settings that both blocks share (corners, tracks, clock tree, fill and the supply grid of `flow/pdn.tcl`) are in `flow/common.mk`, and `bash flow/run.sh` with no argument still runs `seq`. Yosys with the kit's typical Liberty (synth, dfflibmap and abc) estimated 3,932 µm² of cells, but the flow's synthesis, whose ABC script maps for speed, gives 4,235 µm², 85 % of the budget. The counters are kept as narrow as their counts for that reason. To fit the budget of 5,000 µm²:
+
+- the core spans the die in x and holds 124 sites by 21 rows (4,725 µm²),
+- the outputs have no port buffers (the inputs keep theirs),
+- the clock tree has no dummy loads,
+- hold is repaired 0.05 ns beyond zero instead of 0.1 ns, which saves 11 delay cells.
+
+The bottom row stays empty, because the floorplan starts the core on a multiple of the row height, and the die ends 0.63 µm above the top rail, where the vias to the TopMetal1 straps end, so no shape lies outside the LEF's outline. The rails reach the west and east edges, so the LEF lists their ends as VDD and VSS pin shapes on Metal1 beside the straps.
+
+DONE is a clock of its own in `flow/seq4.sdc`, and the capture flop is the only register on it. Both crossings between DONE and CLK are bounded at 20 ns as wires, like the asynchronous inputs, and get no hold or removal check. These are the flop into its synchroniser (done_meta), and the arming by READY and the clear from done_clear into the flop. The flop's path to READY takes the 200 ns output bound, and its path back to its own input is timed at DONE's shortest pulse of 20 ns. `check_setup` is clean, and in the routed block every register input and every output ends a timed path at the slow corner, apart from en_meta's input, which is tied high. Apart from the first synchroniser stages and the clear pins, which lose hold and removal through the input exceptions as in `seq`, the only hold checks that the exceptions remove are those of done_meta and of the capture flop's clear.
+
+| Figure (flow on ea8445a) | seq4 | Bound |
+|---|---|---|
+| die | 59.52 µm by 83.79 µm, 4,987.2 µm² | ≤ 5,000 µm² |
+| cells | 237 (53 flops, 9 clock buffers, 13 input buffers), 4,472 µm², 95 % of the core | |
+| setup slack, slow | 17.639 ns | ≥ 0 |
+| hold slack, fast | 0.068 ns | ≥ 0 |
+| route violations | 0 | 0 |
+
+The worst setup path runs from the channel register through READY to the capture flop's input, 2.2 ns of its 20 ns bound, and the worst hold path is the amp_ok synchroniser pair. About 250 µm² of the core is free, so a change that adds more than a few cells will not fit this floorplan. The run took 165.5 s user and 19.3 s system under `/usr/bin/time`. `bash flow/run.sh` on the same commit gave the figures of `seq` unchanged (18.888 ns, 0.133 ns, no violation, 4,133.2 µm²), with the same netlist, DEF and LEF as on f85085f.
 
 ## Results
 
