@@ -302,3 +302,10 @@ Two Icarus sequencers in one deck
 - Seen in the first four-channel switch deck, which woke a lone channel beside the macro through a second sequencer harness: ngspice stopped with a segmentation fault after "This VVP simulation has already run and can not be reused".
 - Cause: Icarus runs one simulation per process, so a second d_cosim instance on ``ivlng`` cannot start in the same ngspice run.
 - Fix: the lone channel takes its enables from one PWL source through a static pin, and only the macro's own sequencer runs in Icarus.
+
+
+Four-channel sequencer in the flow
+----------------------------------
+
+- The first run of ``bash flow/run.sh seq4`` stopped in the timing step with "parasitics incomplete": four drivers had no parasitics. The clock tree builder had added four dummy loads (inv_1) to balance the tree, and their outputs have no net, so the SPEF holds nothing for them. ``flow/seq4.mk`` now passes the flow's tree arguments with ``-dont_use_dummy_load``.
+- The same run had its core on the whole die (69.60 um by 71.82 um). It routed without violations, but the Metal1 rails reached 0.22 um and their vias to TopMetal1 0.63 um beyond the die, so the LEF's pins and obstructions lay partly outside its own outline. The floorplan cannot start the core less than a row above the die's edge, so the core now starts one row up and the die ends 0.63 um above the top rail. To fit the budget the outputs lost their port buffers and the hold margin went from 0.1 ns to 0.05 ns (``flow/seq4.mk``).
