@@ -97,11 +97,16 @@ def local_cosim(folder, text):
     return text
 
 
-def switch(folder, header, netlist, vdd, vddl, temperature):
+def switch(folder, header, netlist, vddl, temperature):
     deck = folder / "switch.sp"
     deck.write_text(switch_deck(folder, header, netlist, temperature))
     ngspice.run(deck, folder)
-    record = waveform.read(folder / "switch.txt", end=SWITCH_END)
+    return switch_figures(waveform.read(folder / "switch.txt", end=SWITCH_END), vddl)
+
+
+def switch_figures(record, vddl):
+    """Figures of the switch deck's record: each switch's time and break, the idle step, the
+    tail against the lone channel, and the supply with one channel awake."""
     time = record["time"]
     out = record["v(out)"]
     ready = record["v(ready)"]
@@ -162,11 +167,10 @@ def main(argv=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(re.search(r"(?m)^\.param vddl=(\S+)", pathlib.Path(header).read_text())[1])
     ngspice.write_spiceinit(folder)
 
-    figures = switch(folder, header, netlist, vdd, vddl, temperature)
+    figures = switch(folder, header, netlist, vddl, temperature)
     figures.update(model_switch(folder, header, netlist, os.environ["SIGNOFF_CORNER"], temperature, figures))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

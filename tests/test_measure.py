@@ -17,6 +17,20 @@ def first_order(start, final, stop=60e-6, points=6001):
     return t, v
 
 
+# CROSSINGS
+
+def test_crossings_each_sense():
+    t = np.linspace(0, 4, 4001)
+    v = np.sin(np.pi * t)  # rises through 0.5 at 1/6 and 2 + 1/6, falls at 5/6 and 2 + 5/6
+    assert measure.crossings(t, v, 0.5, rising=True) == pytest.approx([1 / 6, 2 + 1 / 6], abs=1e-6)
+    assert measure.crossings(t, v, 0.5, rising=False) == pytest.approx([5 / 6, 2 + 5 / 6], abs=1e-6)
+
+
+def test_crossings_interpolate():
+    assert measure.crossings([0, 1, 2], [0.0, 0.0, 2.0], 0.5)[0] == pytest.approx(1.25)
+    assert len(measure.crossings([0, 1, 2], [0.0, 0.2, 0.4], 0.5)) == 0
+
+
 # SETTLING
 
 @pytest.mark.parametrize("start, final", [(0.2, 1.2), (1.2, 0.2), (2.9, 0.25)])

@@ -113,6 +113,71 @@ def test_linearity(tmp_path, capsys):
     assert result["inl_pct_fs"] == pytest.approx(100 * (2 / 3) * 0.003 / 2.9, rel=0.05)
 
 
+SCAN_COLUMNS = ["time", "v(out)", "v(ready)", "v(ready_ch0)", "v(ready_ch1)", "v(done)",
+                "v(xdut.amp0)", "v(xdut.amp1)", "v(xdut.amp2)", "v(xdut.amp3)"]
+
+
+def scan_record(order=(0, 1, 2, 3), finals=(2.15, 0.239, 1.2, 0.59), late=(0.0, 0.004, 0.0, 0.002),
+                overlap=None, visits=4):
+    """A scan with known answers: channel order[k] is awake from 5 + 25k us, READY rises 20 us
+    later tagged with its number, DONE rises 5 us after READY, and OUT at READY's rise lies
+    late[k] (a fraction) away from the channel's final, which it reaches by DONE."""
+    t = np.linspace(0, 5e-6 + 25e-6 * visits, 25 * visits * 100 + 501)
+    columns = {name: np.zeros_like(t) for name in SCAN_COLUMNS}
+    columns["time"] = t
+    for k in range(visits):
+        channel, wake = order[k % 4], 5e-6 + 25e-6 * k
+        rise, done = wake + 20e-6, wake + 25e-6 - 1e-8
+        awake = (t >= wake) & (t < wake + 25e-6)
+        columns[f"v(xdut.amp{channel})"][awake] = 1.2
+        high = (t >= rise) & (t < done)
+        columns["v(ready)"][high] = 1.2
+        columns["v(ready_ch0)"][high] = 1.2 * (channel & 1)
+        columns["v(ready_ch1)"][high] = 1.2 * (channel >> 1)
+        columns["v(done)"][(t >= done - 2e-8 + 1e-8) & (t < done + 0.5e-6)] = 1.2
+        final = finals[channel]
+        level = final * (1 + late[channel] * np.clip((done - t) / (done - rise), 0, 1))
+        columns["v(out)"][awake] = level[awake]
+    if overlap is not None:
+        columns[f"v(xdut.amp{overlap})"][(t > 26e-6) & (t < 27e-6)] = 1.2
+    return columns
+
+
+def scan_figures(tmp_path, capsys, columns):
+    path = write(tmp_path / "scan.dat", SCAN_COLUMNS, [columns[name] for name in SCAN_COLUMNS])
+    return figures(capsys, ["scan", "--file", path])
+
+
+def test_scan_clean(tmp_path, capsys):
+    result = scan_figures(tmp_path, capsys, scan_record())
+    assert result["scan_failures"] == 0
+    assert result["scan_samples"] == 4
+    assert result["scan_error_pct"] == pytest.approx(0.4, rel=0.02)
+
+
+@pytest.mark.parametrize("late", [(0.0, 0.004, 0.0, 0.007), (0.0, 0.007, 0.0, 0.004)])
+def test_scan_takes_the_worst_sample(tmp_path, capsys, late):
+    assert scan_figures(tmp_path, capsys, scan_record(late=late))["scan_error_pct"] == pytest.approx(0.7, rel=0.02)
+
+
+def test_scan_counts_out_of_turn_and_second_amplifier(tmp_path, capsys):
+    assert scan_figures(tmp_path, capsys, scan_record(order=(0, 2, 1, 3)))["scan_failures"] == 2
+    assert scan_figures(tmp_path, capsys, scan_record(overlap=3))["scan_failures"] == 1
+    assert scan_figures(tmp_path, capsys, scan_record(visits=3))["scan_failures"] == 1
+    # visit 0 tagged 1: out of turn, channel 1 asleep, channel 0 awake
+    columns = scan_record()
+    columns["v(ready_ch0)"][columns["time"] < 30e-6] = columns["v(ready)"][columns["time"] < 30e-6]
+    assert scan_figures(tmp_path, capsys, columns)["scan_failures"] == 3
+
+
+def test_scan_fails_without_done(tmp_path, capsys):
+    columns = scan_record()
+    columns["v(done)"][:] = 0.0
+    path = write(tmp_path / "scan.dat", SCAN_COLUMNS, [columns[name] for name in SCAN_COLUMNS])
+    assert post.main(["scan", "--file", path]) == 1
+    assert "no DONE" in capsys.readouterr().err
+
+
 def test_errors_exit_non_zero(tmp_path, capsys):
     assert post.main(["settle", "--file", str(CASES / "truncated.dat"), "--signal", "out",
                       "--start", "0", "--tol", "0.01", "--end", "10e-6"]) == 1
