@@ -4,7 +4,7 @@ BENCH ?= convert
 CORNER ?= tt
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all rtl gmid test signoff sim crossings trim-yield nodesets lock clean layout macro plots source-capacitance psrr-curve
+.PHONY: all rtl gmid test signoff sim crossings trim-yield nodesets lock clean layout macro plots switch-plot source-capacitance psrr-curve
 
 all: rtl layout macro
 
@@ -48,6 +48,10 @@ build/lef/tia.lef: build/gds/tia.gds layout/lef.py
 # The curves read the last signoff run of the channel.
 plots: $(LEAVES:%=doc/%_layout.png) doc/tia_layout.png
 	$(PYTHON) doc/plots.py --run build/signoff/tia --out doc
+
+# The switch of the four-channel macro, from its last signoff run.
+switch-plot:
+	$(PYTHON) doc/plots.py --run build/signoff/tia4 --limits signoff/tia4.toml --only switch --out doc
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py --gds $< --out $@

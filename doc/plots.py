@@ -20,7 +20,7 @@ from matplotlib.lines import Line2D
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okasense import measure, post, trim, waveform
+from okasense import measure, post, tia4bench, trim, waveform
 
 SIZE = (6.4, 4.0)  # inches, at 100 dpi
 DPI = 100
@@ -369,6 +369,22 @@ def load_wake(sources):
     return Plot(f"Wake-up, {run.label}, {data['iin'] * 1e6:g} µA, 3.9 MΩ", [run.folder], data, [note])
 
 
+def load_switch(sources):
+    """The four-channel macro's switch deck at tt, with the figures its command printed."""
+    run = find_run(sources.runs("switch"), "tt", 27.0)
+    record = waveform.read(run.folder / "switch.txt", end=tia4bench.SWITCH_END)
+    figures = read_figures(run.folder / "command.log")
+    names = [f"{kind}_to_{name}_us" for kind in ("switch", "out_settle", "ready", "break") for name in tia4bench.CURRENTS]
+    for name in names:
+        if name not in figures:
+            raise PlotError(f"{run.folder / 'command.log'}: no {name}")
+    data = {"run": run, "time": record["time"], "out": record["v(out)"], "ready": record["v(ready)"],
+            "amp0": record["v(xdut.amp0)"], "amp1": record["v(xdut.amp1)"],
+            "threshold": parameter(run, "vddl") / 2, **figures}
+    return Plot(f"Channel switch, four-channel macro, {run.label}", [run.folder], data,
+                ["CH to channel 0 (0.5 µA) at 50 µs, back to channel 1 (10 nA) at 80 µs, both 3.9 MΩ."])
+
+
 def load_range(sources):
     run = find_run(sources.runs("range"), "tt", 27.0)
     arguments = post_arguments(run, "range")
@@ -699,6 +715,39 @@ def draw_psrr(plot, corners, path):
     save(figure, plot, path)
 
 
+def draw_switch(plot, corners, path):
+    data = plot.data
+    figure, (axes, enables) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": (3, 1)})
+    time = data["time"] * 1e6
+    shown = time >= 45
+    axes.plot(time[shown], data["out"][shown], color="tab:blue", linewidth=1.2, label="OUT")
+    for start, stop, name, label in ((50, 80, "500na", "0.5 µA"), (80, 110, "10na", "10 nA")):
+        leg = (time >= start) & (time <= stop)
+        final = data["out"][leg][-1]
+        tolerance = post.OUT_TOLERANCE * abs(final)
+        axes.fill_between([start, stop], final - tolerance, final + tolerance, color="tab:blue", alpha=0.2,
+                          linewidth=0, label="OUT final ± 1 %" if name == "500na" else None)
+        done = start + data[f"switch_to_{name}_us"]
+        axes.axvline(done, color="tab:red", linestyle="--", linewidth=1,
+                     label=f"to {label}: READY with OUT settled, {data[f'switch_to_{name}_us']:.1f} µs")
+    for start in (50, 80):
+        axes.axvline(start, color="0.4", linestyle=":", linewidth=1)
+    axes.set_ylabel("OUT (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="center right")
+
+    enables.plot(time[shown], data["amp1"][shown], color="tab:purple", linewidth=1, label="amp_en, channel 1")
+    enables.plot(time[shown], data["amp0"][shown], color="tab:green", linewidth=1, label="amp_en, channel 0")
+    enables.plot(time[shown], data["ready"][shown], color="tab:orange", linewidth=1, linestyle="--", label="READY")
+    enables.set_xlabel("Time (µs)")
+    enables.set_ylabel("Logic (V)")
+    enables.set_title(f"Break before make {data['break_to_500na_us']:.2f} µs and {data['break_to_10na_us']:.2f} µs",
+                      fontsize=8)
+    enables.grid(alpha=0.3)
+    enables.legend(fontsize=6.5, loc="center left", ncol=3)
+    save(figure, plot, path)
+
+
 PLOTS = [
     ("transfer", load_transfer, draw_transfer),
     ("linearity", load_deviation, draw_deviation),
@@ -708,7 +757,9 @@ PLOTS = [
     ("offset", load_offset, draw_offset),
     ("noise", load_noise, draw_noise),
     ("psrr", load_psrr, draw_psrr),
+    ("switch", load_switch, draw_switch),
 ]
+BY_NAME_ONLY = {"switch"}
 
 
 def bench_override(text):
@@ -732,7 +783,9 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    chosen = [entry for entry in PLOTS if not arguments.only or entry[0] in arguments.only]
+    # The switch plot reads a run of the four-channel configuration and is drawn only by name.
+    chosen = [entry for entry in PLOTS
+              if (entry[0] in arguments.only if arguments.only else entry[0] not in BY_NAME_ONLY)]
 
     # Every input is read before anything is drawn, so a failure leaves no new picture behind.
     loaded = []

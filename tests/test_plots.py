@@ -131,3 +131,38 @@ def test_psrr_plot_needs_its_sweep(tmp_path):
     sources = plots.Sources(tmp_path, {}, CASES / "plots_limits.toml")
     with pytest.raises(plots.READ_ERRORS, match="psrr_3m9.txt: no such file"):
         plots.load_psrr(sources)
+
+
+# SWITCH OF THE FOUR-CHANNEL MACRO
+
+def switch_folder(result):
+    spec = importlib.util.spec_from_file_location("test_tia4bench", REPO / "tests" / "test_tia4bench.py")
+    bench_tests = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench_tests)
+    folder = result / "spec" / "switch" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".temp 27\n.param vdd=3.3\n.param vddl=1.2\n")
+    record = bench_tests.record()
+    names = ["time", "v(out)", "v(ready)", "v(xdut.amp0)", "v(xdut.amp1)", "idd", "tail_dut", "tail_lone"]
+    rows = zip(*(record[name] for name in names))
+    text = " " + " ".join(names) + "\n" + "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n"
+                                                for row in rows)
+    (folder / "switch.txt").write_text(text)
+    figures = plots.tia4bench.switch_figures(record, 1.2)
+    (folder / "command.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return folder
+
+
+def test_switch_plot(tmp_path):
+    switch_folder(tmp_path / "run")
+    assert plots.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "out"),
+                       "--limits", str(REPO / "signoff" / "tia4.toml"), "--only", "switch"]) == 0
+    assert 0 < (tmp_path / "out" / "switch.png").stat().st_size < 200_000
+
+
+def test_switch_plot_needs_its_figures(tmp_path):
+    folder = switch_folder(tmp_path)
+    (folder / "command.log").write_text("switch_us = 20.5\n")
+    sources = plots.Sources(tmp_path, {}, REPO / "signoff" / "tia4.toml")
+    with pytest.raises(plots.READ_ERRORS, match="no switch_to_500na_us"):
+        plots.load_switch(sources)
