@@ -59,7 +59,7 @@ Pins
    * - IBIAS
      - VDD
      - analog in
-     - 10 µA reference current, sunk into an NMOS diode
+     - 10 µA reference current, sunk into an NMOS diode through a switch that is open in power-down, so that channels can share one reference; in power-down the pin is left open and the reference sits at its compliance
    * - TRIM[4:0]
      - VDD
      - static in
@@ -343,7 +343,7 @@ BREAK, new gate, READY low                  amp_ok high for count   14
 
 READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c, with only the op-amp drawn). With every leaf drawn the slowest is 16.8 µs, at the sf, 3.6 V, 125 °C crossing with wcs passives and 0.5 µA (``make crossings`` on commit bcff5cb). EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
-The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). On commit 8909def synthesis gave 107 cells (24 flip-flops), placed in a 141.12 µm by 147.42 µm block whose size the power ring sets. Setup slack is 18.9 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.125 ns, and detailed routing ends with no violation.
+The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). The block has no power ring: its rails join TopMetal1 straps, which are its supply pins. On commit ea8445a it is 64.32 µm by 64.26 µm (4,133.2 µm²). Setup slack is 18.888 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.133 ns, and detailed routing ends with no violation.
 
 VDD-good detector
 -----------------
@@ -534,6 +534,117 @@ downshift                 7.3 × 35.4       257
 
 The op-amp's inputs leave on its west edge, OUT on its east edge, and the supplies, enable, bias currents and trim nodes on its south edge. The extraction gives inn 50.5 fF and inp 50.0 fF to the tail (``signoff extract`` on commit 8909def). ``signoff run`` on commit 8909def found no DRC error and an LVS match in every leaf, and gave a follower phase margin of 72.9° at its worst (fast, -40 °C) with the op-amp, bias and trim DAC extracted.
 
+Four-channel macro
+------------------
+
+The four-channel macro, tia4 (``spice/tia4.spice``), puts four channels on one OUT under one sequencer, so that four sense currents share one ADC input. The channels share OUT, VREF, IBIAS, VDD, VDDL, VSS, CLK and RST_N, and each has its own IN, TRIM[4:0] and RANGE bit. One channel's output stage is on at a time and the others float, so nothing sits in series with OUT. tia4 has no layout of its own yet: its figures come from four copies of the channel macro's flat extraction with the four-channel sequencer's RTL.
+
+::
+
+    CLK RST_N EN CH[1:0] SCAN DONE RANGE[3:0] --> sequencer (VDDL) --> READY, READY_CH[1:0]
+      sequencer --> bias_en, amp_en, sel_lo, sel_hi of each channel; amp_ok of each channel --> sequencer
+    IN0, TRIM0[4:0] --> channel 0 --+
+    IN1, TRIM1[4:0] --> channel 1 --+--> OUT --> ADC input (one output stage on at a time)
+    IN2, TRIM2[4:0] --> channel 2 --+
+    IN3, TRIM3[4:0] --> channel 3 --+
+    VREF, IBIAS, VDD, VDDL, VSS --> every channel
+    no channel biased --> dump: IBIAS sunk to VSS
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 50
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - VDD, VDDL, VSS
+     -
+     - supply
+     - as for one channel
+   * - OUT
+     - VDD
+     - analog out
+     - the selected channel's VREF + I·R, high impedance with EN low
+   * - VREF
+     - VDD
+     - analog in
+     - 0.2 V reference, shared
+   * - IBIAS
+     - VDD
+     - analog in
+     - 10 µA reference, shared: taken by the biased channel, and sunk by the dump while no channel is biased
+   * - IN0 to IN3
+     - VDD
+     - analog in
+     - sense current of each channel
+   * - TRIM0[4:0] to TRIM3[4:0]
+     - VDD
+     - static in
+     - offset trim code of each channel
+   * - CLK, RST_N
+     - VDDL
+     - in
+     - 1 MHz clock, asynchronous reset
+   * - EN
+     - VDDL
+     - in
+     - enable of the macro, low powers every channel down
+   * - CH[1:0]
+     - VDDL
+     - in
+     - selected channel in select mode
+   * - RANGE[3:0]
+     - VDDL
+     - in
+     - range of each channel, 0 selects 500 kΩ, 1 selects 3.9 MΩ
+   * - SCAN
+     - VDDL
+     - in
+     - high for scan mode
+   * - DONE
+     - VDDL
+     - in
+     - end of conversion from the ADC, a pulse of any width
+   * - READY
+     - VDDL
+     - out
+     - high when the selected channel's OUT has settled
+   * - READY_CH[1:0]
+     - VDDL
+     - out
+     - channel that READY belongs to
+
+Each channel takes IBIAS through its own switch, closed by its bias enable, so an idle channel loads neither the pin nor the selected channel's bias. While no channel is biased a dump on the pin side sinks the reference (IBIAS at 20.3 mV at fast, 125 °C).
+
+**Select mode** (SCAN low). A change of CH drops READY at once. Once the change has passed its synchroniser, the old channel powers down, and the new channel wakes through BIAS and AMP as after EN. Its amplifier turns on 2 µs after the old one turned off, and READY returns 20.5 µs after the change. The new channel's OUT starts from the old channel's level and settles long before READY. A RANGE change of the selected channel works as in one channel. An idle channel's RANGE takes effect at its next wake.
+
+**Scan mode** (SCAN high). The sequencer wakes channel 0 and steps to the next channel on each DONE pulse, in the order 0, 1, 2, 3, 0, and READY_CH names the channel whose sample READY announces. DONE drops READY within a few nanoseconds, a pulse of any width is taken once, and a DONE while READY is low is ignored. The old channel powers down 3 µs after DONE, the next one's amplifier turns on 2 µs later, and READY rises 21 µs after DONE. A scan of four channels therefore takes four times 21 µs plus the ADC's conversion time.
+
+.. image:: switch.png
+
+The plot is the switch bench at tt, 27 °C, drawn by ``make switch-plot`` from the signoff run of ``signoff/tia4.toml`` on commit bca3788, which gave SIGNOFF PASS. Every figure below comes from that run, at tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs) and fast (ff, 3.6 V, 125 °C, bcs), each corner at its own temperature. Typical is tt.
+
+===================================================  ======  ======  ======  ======  ===========
+Parameter                                            Min     Typ     Max     Unit    Limit
+===================================================  ======  ======  ======  ======  ===========
+Switch, CH change to READY with OUT within 1 %       20.5    20.5    20.5    µs      ≤ 25
+OUT within 1 % after a switch, 10 nA and 0.5 µA      11.8    14.9    15.5    µs
+Break before make, amp_en to amp_en                  1.98    1.98    2.00    µs      ≥ 1
+Selected OUT moved by an idle IN stepped to 5 µA     0.015   0.059   0.183   mV      ≤ 0.5
+Selected tail current against a lone channel                 0.000   0.005   %       ≤ 2
+VDD current, one channel awake at 10 nA, 3.9 MΩ      124.1   129.8   135.2   µA      ≤ 360 at tt
+VDD current, power-down, IBIAS applied, 125 °C                       118.8   nA      ≤ 800
+Scan, DONE to READY of the next channel                      21.0            µs
+Scan, sample at READY against the channel's final    0.023   0.026   0.110   %       ≤ 1
+Model's switch time against the transistors                  0.006   0.006   µs      ≤ 1
+===================================================  ======  ======  ======  ======  ===========
+
+- The switch figures are from 10 nA to 0.5 µA and back, both in 3.9 MΩ; the OUT row's typical is the later of the two switches at tt (14.9 µs to 0.5 µA, against 12.9 µs to 10 nA).
+- The scan ran the four channels at 0.5 µA, 10 nA, 2 µA and 0.1 µA, the third in 500 kΩ. The ADC model converts for 5 µs from READY's rise and ends with a 20 ns DONE pulse. Each sample is OUT at READY's rise against the same channel's OUT at DONE. No channel was visited out of turn, and READY was never high while its tagged channel's amplifier was off or another channel's was on.
+- The power-down current includes the four channels, the dump and its level shifter.
+- The model's switch time is set by READY, as the transistors' is. For OUT alone the model reads from 1.6 µs earlier to 6.1 µs later than the transistors, for the reasons given under Model against transistors.
+
 Not run
 -------
 
@@ -545,4 +656,5 @@ Not run
 - The corner crossings (``make crossings``) run each block's shortest bench once, outside CI, last on commit bcff5cb.
 - The VDD-good detector's decision time runs at slow only, where the bias and the comparator are slowest.
 - The source capacitance search and the supply rejection curve run at tt, slow and fast, not at the corner crossings. The rejection curve runs at each corner's own temperature only.
-- The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck.
+- The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck. The same holds for the four-channel sequencer.
+- The four-channel macro has no layout yet. Its benches run four copies of the channel macro's extraction without the wiring between them, at each corner's own temperature only, and the scan runs once per corner with one set of currents.

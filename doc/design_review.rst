@@ -78,7 +78,7 @@ The last column names the bench that covers each finding and its result. Results
 Plan beyond the specification
 -----------------------------
 
-A later review of the plan for the VDD-good detector, the channel macro and the four-channel macro found five cases (N1 to N5). N3 and N5 concern the detector, which is built, N4 the behavioural view and N2 the four-channel sequencer, which are built too. N1 concerns the four-channel macro's bias, which is not built yet, so it has no run.
+A later review of the plan for the VDD-good detector, the channel macro and the four-channel macro found five cases (N1 to N5). N3 and N5 concern the detector, N4 the behavioural view, N2 the four-channel sequencer and N1 the four-channel macro's shared bias. All five are built, and each has its run below.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,11 @@ A later review of the plan for the VDD-good detector, the channel macro and the 
      - Severity
      - Fix
      - Covered by
+   * - N1
+     - tia4 with one channel selected: each idle bias leaf shunted ibias to VSS in power-down, so three idle channels would hold the shared IBIAS near 10 mV and the selected channel would have no bias. Removing that shunt alone is not enough: the idle start-up devices and the cascode-gate mirrors, all on ibias, would take the reference.
+     - blocks a row
+     - ``spice/bias.spice`` takes IBIAS through a series NMOS switch closed by the leaf's own enable, and the parking, start-up device and mirrors sit on the inner side of it. ``spice/tia4.spice`` has one dump to VSS on the pin side, on while no channel's bias_en is high. ``layout/bias.py`` draws the switch, and the leaf keeps its size.
+     - ``signoff run signoff/tia4.toml`` on commit bca3788 (SIGNOFF PASS): shared_bias_tail, the selected channel's tail current against a lone channel's on its own reference, differs by at most 0.005 % (fast; limit 2 %); powerdown_current with IBIAS applied and all four channels down is 118.8 nA at fast, 125 °C (limit 800 nA), with IBIAS held at 20.3 mV by the dump. The single channel's rows were met with the switch at every corner (``signoff run signoff/tia.toml --only spec`` on the netlist of commit 0ff067b, 35 of 35 rows).
    * - N2
      - Scan mode with a DONE pulse one ADC clock wide (125 ns at 8 MHz): the 1 MHz two-flop synchroniser catches it one time in eight, so the scan sticks. READY stays high for 2 to 3 clocks after DONE, so the ADC starts a second conversion on a channel that is being switched off, and that DONE then skips a channel.
      - risk
@@ -103,7 +108,7 @@ A later review of the plan for the VDD-good detector, the channel macro and the 
      - Four behavioural channel views on one ADC net: a real output has no high-impedance state, so four outputs would be a multiple-driver error, and a channel that is off and writes 0.0 would look like a driven sample of 0 V.
      - risk
      - ``rtl/tia_view.sv`` has out_driven beside its real OUT and holds OUT while the output stage is off. ``rtl/adc_bus.sv`` passes the driven channel's voltage, gives NaN when none drives and raises conflict with an error when two do.
-     - ``tests/test_view.py`` at tt and slow: four views enabled one at a time never drive together and the net reads NaN in the break-before-make gap, two views driven at once are flagged, and the view's final OUT, wake and range settling match ``okasense/model.py``. Passed in the CI run on commit ea5d28f.
+     - ``tests/test_view.py`` at tt and slow: four views enabled one at a time never drive together and the net reads NaN in the break-before-make gap, two views driven at once are flagged, and the view's final OUT, wake and range settling match ``okasense/model.py``. Passed in the CI run on commit ea5d28f. ``tests/test_view4.py`` runs ``rtl/tia4_view.sv`` (``rtl/seq4.sv`` on four channel views and ``rtl/adc_bus.sv``) through the scan sequence with DONE pulses of 20 ns, 0.5 us and 3 us at random phases (fixed seed): each channel sampled once, in order, within 0.1 % of the model's final, at most one view driving and NaN while none does at every change; the planted fault tests/faults/adc_bus_holds_last_voltage.patch fails 4 of its 4 tests. Passed in the CI run on commit TODO-CI.
    * - N5
      - Wake at slow on a sample whose threshold is 2.95 V: 50 mV over the threshold is 3.5 mV at the comparator, and a low-current comparator may take 1 to 3 us, which adds straight to READY.
      - degrades margin

@@ -41,7 +41,7 @@ The analog channel is one hard macro of 246.6 µm by 252.8 µm (62,332 µm², si
 
 | Cell | File | Function |
 |---|---|---|
-| `bias` | spice/bias.spice | Cascode mirrors from IBIAS, currents for the op-amp and trim DAC, parked in power-down; drawn by layout/bias.py |
+| `bias` | spice/bias.spice | Cascode mirrors from IBIAS, taken through a series switch that its enable closes, currents for the op-amp and trim DAC, parked in power-down; drawn by layout/bias.py |
 | `opamp` | spice/opamp.spice | PMOS-input folded cascode, floating class-AB control, output pair as tri-state switch, cascode Miller compensation into the NMOS folding node; drawn by layout/opamp.py |
 | `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side; drawn by layout/trimdac.py |
 | `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh, branches in spice/fbank_branches.spice), MIM feedback capacitors, gates on the IN side, idle-branch clamps; drawn by layout/fbank.py |
@@ -63,7 +63,7 @@ Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` gener
 | IN | VDD | analog in | sense current, held at VREF |
 | OUT | VDD | analog out | VREF + I·R, high impedance in power-down |
 | VREF | VDD | analog in | 0.2 V reference, gates of the op-amp and of the VDD-good comparator only |
-| IBIAS | VDD | analog in | 10 µA reference, sunk into an NMOS diode |
+| IBIAS | VDD | analog in | 10 µA reference, sunk into an NMOS diode through a switch that is open in power-down |
 | TRIM[4:0] | VDD | static in | offset trim code, 16 is the middle code, a higher code raises OUT |
 | CLK | VDDL | in | 1 MHz |
 | RST_N | VDDL | in | asynchronous reset, active low |
@@ -110,7 +110,7 @@ The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configura
 ![Feedback bank](doc/fbank_layout.png) ![Bias](doc/bias_layout.png) ![Trim DAC](doc/trimdac_layout.png) ![VDD-good detector](doc/vddgood_layout.png) ![Level shifter](doc/lshift_layout.png) ![Down-shifter](doc/downshift_layout.png)
 
 - **fbank**: one column for each segment, an rhigh strip and its rppd strip, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch is 52 segments in a serpentine split either side of the eight 500 kΩ columns, so that the bank sits beside the op-amp at 1.77 to 1. Cf_lo and Cf_hi sit side by side above the array, and the gates with their logic at the top, next to IN. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
-- **bias**: each output mirror interdigitated with its reference diode over two NMOS rows and one PMOS row, dummies at the row ends, and the cascodes in rows of their own in the same order. The op-amp's currents leave north and ibias, en and the supplies south.
+- **bias**: each output mirror interdigitated with its reference diode over two NMOS rows and one PMOS row, dummies at the row ends, and the cascodes in rows of their own in the same order. The input switch (four fingers) sits in a ring of its own at the west end of the top row, the op-amp's currents leave north and ibias, en and the supplies south.
 - **trimdac**: the 14-unit reference and the 31 unit sources in one array of five columns and nine rows, the 1-unit source at the centre and every other weight in pairs placed point-symmetric about it, with a dummy row above and below and a dummy at each row end. Every dummy is a whole 1 µm by 10 µm unit, so the edge units see the same surroundings as the inner ones. The steering switches and the bit inverters share one row beside the array. t0 to t4 leave north, outa and outb east.
 - **vddgood**: the 17 divider strips and two dummies in one array of equal-direction rhigh strips at the top, the short hysteresis strip inside it, and the transistors in four rows below, with the input pair in ABBA order and the mirror side by side, each between dummies. Every port leaves south on Metal4.
 - **lshift** and **downshift**: one height each, with vss, vddl and vdd straps across the cell, in on the west edge and out on the east. The lv input inverter sits in its own ring, and the shifter's 5 µm MIM capacitor lies over its PMOS rows.
@@ -241,6 +241,78 @@ DONE is a clock of its own in `flow/seq4.sdc`, and the capture flop is the only 
 
 The worst setup path runs from the channel register through READY to the capture flop's input, 2.2 ns of its 20 ns bound, and the worst hold path is the amp_ok synchroniser pair. About 250 µm² of the core is free, so a change that adds more than a few cells will not fit this floorplan. The run took 165.5 s user and 19.3 s system under `/usr/bin/time`. `bash flow/run.sh` on the same commit gave the figures of `seq` unchanged (18.888 ns, 0.133 ns, no violation, 4,133.2 µm²), with the same netlist, DEF and LEF as on f85085f.
 
+## Four-channel macro
+
+`spice/tia4.spice` is the four-channel macro, tia4: four channel macros (`tia`, as drawn) on one OUT, run by the four-channel sequencer. The channels share OUT, VREF, IBIAS, VDD, VDDL, VSS, CLK and RST_N, and each has its own IN, TRIM[4:0] and RANGE bit. Only one channel's output stage is on at a time, so the ADC input sees one driver and no switch in series. tia4 has no layout of its own yet. Its benches simulate four copies of the channel macro's flat extraction, `rtl/seq4.sv` in Icarus through d_cosim (`benches/lib/seq4.inc`, with an sg13g2_buf_1 from the kit's layout on each of the 16 enables), and the IBIAS dump below.
+
+```
+ CLK RST_N EN CH[1:0] SCAN DONE RANGE[3:0] --> seq4 (VDDL) --> READY, READY_CH[1:0]
+   seq4 --> buffers --> bias_en, amp_en, sel_lo, sel_hi of each channel
+   amp_ok of each channel --> seq4
+ IN0, TRIM0[4:0] --> tia 0 --+
+ IN1, TRIM1[4:0] --> tia 1 --+--> OUT --> ADC input (one output stage on at a time)
+ IN2, TRIM2[4:0] --> tia 2 --+
+ IN3, TRIM3[4:0] --> tia 3 --+
+ VREF, IBIAS, VDD, VDDL, VSS --> every channel
+ bias_en[3:0] --> NOR4 --> lshift --> dump NMOS: sinks IBIAS while no channel is biased
+```
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| VDD, VDDL, VSS | | supply | as in one channel |
+| OUT | VDD | analog out | the selected channel's VREF + I·R, high impedance with EN low |
+| VREF | VDD | analog in | 0.2 V, shared by the four channels |
+| IBIAS | VDD | analog in | 10 µA reference, shared: the biased channel takes it, and the dump sinks it while none is biased |
+| IN0 to IN3 | VDD | analog in | sense current of each channel |
+| TRIM0[4:0] to TRIM3[4:0] | VDD | static in | offset trim code of each channel |
+| CLK, RST_N, EN | VDDL | in | as in one channel, EN for the whole macro |
+| CH[1:0] | VDDL | in | selected channel in select mode |
+| RANGE[3:0] | VDDL | in | range of each channel, 0 selects 500 kΩ, 1 selects 3.9 MΩ |
+| SCAN | VDDL | in | high for scan mode |
+| DONE | VDDL | in | end of conversion from the ADC, any width |
+| READY | VDDL | out | high when the selected channel has settled |
+| READY_CH[1:0] | VDDL | out | channel that READY belongs to |
+
+### Shared bias (N1)
+
+An idle channel must not load IBIAS, or the selected channel loses its bias. Each channel's bias leaf takes IBIAS through an NMOS switch (4 µm by 0.5 µm, 6 mV at 10 µA at slow) that its own bias_en closes, and its parking of the reference diode, the start-up device and the cascode-gate mirrors sits on the inner side of that switch. While no channel is biased, the reference would otherwise rise to its compliance, so one dump NMOS on the pin side, driven through a NOR of the four bias_en and a level shifter, sinks it and keeps it near VSS (20.3 mV at fast, 125 °C). The switch is part of the channel macro, so a lone channel in power-down leaves IBIAS open, and its reference sits at its compliance until EN rises. The single channel's 35 rows were met again with the switch at tt, slow and fast (`signoff run signoff/tia.toml --only spec` on the netlist of commit 0ff067b). The leaves' bias_ratio_error reads 0.25 %, 0.17 % and 0.39 % at tt, slow and fast, as before the switch, and the bias leaf keeps its 3,318 µm² (`signoff sim signoff/leaves.toml bias_ratio` and `signoff run signoff/leaves.toml --only lvs,goals` on commit 145120a).
+
+### Switch and scan timing
+
+![Channel switch](doc/switch.png)
+
+In select mode a change of CH drops READY at once. Once the change has passed its synchroniser, the old channel's amp_en falls, the new channel wakes through BIAS and AMP, and its amp_en rises 2 µs after the old one fell. READY returns 20.5 µs after the change, as after EN. The new channel's OUT starts from the level that the old channel left on the ADC input and settles well before READY: between 10 nA and 0.5 µA in 3.9 MΩ it is within 1 % of its final 11.8 µs to 15.5 µs after the change at the three corners. A RANGE change of the selected channel works as in one channel, and an idle channel's RANGE takes effect at its next wake.
+
+In scan mode the sequencer wakes channel 0 at EN and steps to the next channel on each DONE. DONE drops READY within a few nanoseconds, the old channel's amp_en falls 3 µs later, once the capture flop's synchroniser has passed DONE to the state machine, and the next channel's amp_en rises 2 µs after that. READY rises 21 µs after DONE with READY_CH naming the channel, so a scan of the four channels takes four times 21 µs plus the ADC's conversion time (scan bench at tt, commit bca3788).
+
+The rows of `signoff/tia4.toml` are our own (the specification has no four-channel rows). `signoff run signoff/tia4.toml` gave SIGNOFF PASS on commit bca3788, in a clean clone on 8 cores. The whole run took 2,475 s user and 27 s system (41.7 CPU-minutes, 8 min 4 s), which bounds the rows' own time (`--only spec`) against the 90 CPU-minutes allowed.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| channel_switch | ≤ 25 µs | 20.5 µs | 20.5 µs | 20.5 µs |
+| break_before_make | ≥ 1 µs | 1.98 µs | 1.98 µs | 1.98 µs |
+| idle_input_step | ≤ 0.5 mV | 0.059 mV | 0.015 mV | 0.183 mV |
+| shared_bias_tail (N1) | ≤ 2 % | 0.000004 % | 0.000004 % | 0.0047 % |
+| active_current | ≤ 360 µA | 129.8 µA | | |
+| powerdown_current | ≤ 800 nA | | | 118.8 nA |
+| powerdown_ready | READY low | | | low |
+| scan_failures | 0 | 0 | 0 | 0 |
+| scan_sample | ≤ 1 % | 0.026 % | 0.023 % | 0.110 % |
+| model_switch | ≤ 1 µs | 0.006 µs | 0.006 µs | 0.006 µs |
+| sequencer4_bench | 0 failed tests | 0 of 35 | | |
+| sequencer4_reset | 0 unknown outputs | 0 | | |
+| seq4_flow_setup_slack | ≥ 0 ns | 17.639 ns | | |
+| seq4_flow_hold_slack | ≥ 0 ns | 0.068 ns | | |
+| seq4_flow_route_violations | 0 | 0 | | |
+| seq4_flow_block_area | ≤ 5,000 µm² | 4,987.2 µm² | | |
+
+- channel_switch is CH changed from channel 1 at 10 nA to channel 0 at 0.5 µA and back, both in 3.9 MΩ: READY high with the new channel's OUT within 1 % of its final. READY sets it both ways at every corner.
+- idle_input_step is the largest move of the selected channel's OUT in the 10 µs after channel 2's IN steps from 0 to 5 µA.
+- shared_bias_tail compares the selected channel's op-amp tail current (the sum of the extracted tail devices) with that of a lone channel on its own 10 µA reference in the same deck, woken at the same time. The lone channel takes its enables from one PWL source, because Icarus runs one sequencer per ngspice run (`doc/failures.rst`).
+- powerdown_current is the VDD current of the four channels, the dump and its shifter, averaged from 12 µs to 17 µs after EN falls, after channel 0 has woken, with IBIAS applied.
+- scan_sample is each sample, OUT at READY's rise, against its channel's OUT when DONE ends the conversion 5 µs later. The four channels carry 0.5 µA, 10 nA, 2 µA and 0.1 µA, the third in 500 kΩ, and the ADC's DONE pulse is 20 ns, the shortest that the sequencer must catch.
+- model_switch compares `okasense.model.channel_switch`, with parameters from the model bench's block runs at the same corner, with the switch bench. Both are set by READY. OUT's own settling is modelled less closely: the model reads from 1.6 µs earlier (fast, to 10 nA) to 6.1 µs later (slow, to 10 nA) than the transistors, as in the wake (`doc/datasheet.rst`), because it leaves out the channel's kick at enable and the gates' charge. Its latest, 18.1 µs at slow, is still before READY.
+
 ## Results
 
 The column with every leaf extracted comes from `signoff run signoff/tia.toml --only spec` on commit 5a925e7 in a clean clone, with every analog leaf extracted from its layout, the VDD-good detector in the path of amp_ok, the kit's buffers from the kit's layout, and estimated wire loads only on the nets between the leaves. Every row is met. The macro column comes from the same command on commit 5abd62b in a clean clone, with the channel simulated as the flat extraction of the drawn macro, and every row is met there too. The loop rows must open the loop, which the macro cannot, so their benches place the leaves themselves: pm_opamp runs on the op-amp leaf, and the TIA margins on the leaves with the macro's own wiring capacitance on IN, OUT, VREF and the enables (each net's capacitance in the macro's extraction less that in the leaves'). The op-amp column comes from the signoff run on commit 526c7ca, with the op-amp extracted and the other blocks on the schematic, and the schematic column from `signoff sim signoff/tia.toml BENCH --schematic` for every bench on commit 347ab5e, with the model bench on 526c7ca. Both predate the halved range gates, which account for the larger conversion error (the gates' on-resistance is part of it) and for part of the change in supply rejection. Every run covers the tt, slow (ss, 3.0 V, -40 °C, resistors and capacitors wcs) and fast (ff, 3.6 V, 125 °C, bcs) corners. Rows with temperatures run at -40, 27 and 125 °C at every corner, and offset rows use 20 fixed-seed mismatch samples.
@@ -294,7 +366,7 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
 | Drain straps of the trim DAC array stopping one row short, so the top row of units is left open | tests/faults/trimdac_top_row_straps.patch | lvs in signoff/leaves.toml |
 | One rppd strip of the 500 kΩ branch at a tenth of its length, drawn so by the bank's script, which moves the model's branch resistor | tests/faults/fbank_segment_length.patch | transimpedance_500k in signoff/tia.toml |
 | READY taken straight from its register, so it no longer falls when RANGE changes | tests/faults/seq_ready_ungated.patch | sequencer_bench in signoff/tia.toml |
-| A channel change that starts the new channel in AMP, so its amp_en rises at the edge where the old one falls | tests/faults/seq4_break_before_make.patch | the break-before-make check of benches/seq4 (31 of 35 tests fail), in tests/test_seq4bench.py |
+| A channel change that starts the new channel in AMP, so its amp_en rises at the edge where the old one falls | tests/faults/seq4_break_before_make.patch | the break-before-make check of benches/seq4 (31 of 35 tests fail), in tests/test_seq4bench.py, and sequencer4_bench in signoff/tia4.toml |
 | A resolver of the shared ADC net that passes the last driven voltage while no channel drives | tests/faults/adc_bus_holds_last_voltage.patch | the NaN check of benches/view4 (4 of 4 tests fail), in tests/test_view4.py |
 | The VDD-good divider's four lower strips drawn 48.6 µm long for 40.6 µm, so both taps take a larger share of VDD and the rising threshold falls to about 2.39 V | tests/faults/vddgood_divider_tap.patch | vddgood_rising_min in signoff/leaves.toml |
 
@@ -317,7 +389,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the four configurations, which took 15 min 30 s on 8 cores in a clean clone with an empty HOME (commit ea5d28f, 5,333 s user and 101 s system). The same run on commit 2d77e17 took 11 min 18 s (3,885 s user and 78 s system). Most of it is the channel configuration. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the four configurations, which took 15 min 30 s on 8 cores in a clean clone with an empty HOME (commit ea5d28f, 5,333 s user and 101 s system). The same run on commit 2d77e17 took 11 min 18 s (3,885 s user and 78 s system). Most of it is the channel configuration. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
@@ -346,6 +418,17 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 | all | | 299 | | 58.2 |
 
 The runs and times come from the CI run on commit ea5d28f (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
+
+The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the signoff run of that configuration on commit bca3788 (8 min 4 s, 2,475 s user and 27 s system on 8 cores), shared out by `tools/bench_times.py` in proportion to the measured CPU of the whole run. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
+
+| Bench | Measures | Runs | CPU each (s) | CPU (min) |
+|---|---|---|---|---|
+| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 402.3 | 20.1 |
+| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 361.8 | 18.1 |
+| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 97.8 | 1.6 |
+| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 109.8 | 1.8 |
+| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.4 | 0.0 |
+| all | | 9 | | 41.7 |
 
 The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the signoff run of `signoff/leaves.toml` on commit bcff5cb, where each run had one core. That run was not timed as a whole, so these are spans, not measured CPU:
 
