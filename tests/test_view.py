@@ -32,8 +32,7 @@ def real_defaults(path):
 
 
 # DEFAULTS
-@pytest.mark.parametrize("path", [ROOT / "rtl" / "tia_view.sv", ROOT / "rtl" / "tia_macro_view.sv",
-                                  ROOT / "rtl" / "tia4_view.sv", BENCH / "view_bench.sv",
+@pytest.mark.parametrize("path", [ROOT / "rtl" / "tia_view_parameters.svh", BENCH / "view_bench.sv",
                                   ROOT / "benches" / "view4" / "view4_bench.sv"])
 def test_defaults_are_the_typical_corner(path):
     typical = load_runner().view_parameters(model.load(CASES / "view_tt.json"))

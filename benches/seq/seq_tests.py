@@ -5,6 +5,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
+from benches.lib.checks import Checks
 from seq_model import (AMP, BIAS, BIAS_COUNT, BREAK, MAKE, MAKE_COUNT, OFF, OUTPUTS, SETTLE_COUNT,
                        SYNC_STAGES, WAKE_COUNT, Sequencer)
 
@@ -50,27 +51,13 @@ def now():
     return get_sim_time("ns")
 
 
-class Bench:
+class Bench(Checks):
     def __init__(self, dut):
-        self.dut = dut
+        super().__init__(dut)
         self.model = Sequencer()
-        self.failures = []
-        self.checks = 0
         self.vdd = True
         self.rise_ns = {}
         self.last = {}
-
-    # CHECKS
-    def check(self, condition, text):
-        self.checks += 1
-        if not condition:
-            message = f"{now():.0f} ns: {text}"
-            self.failures.append(message)
-            self.dut._log.error(message)
-
-    def finish(self):
-        self.dut._log.info(f"{self.checks} checks, {len(self.failures)} failed")
-        assert not self.failures, f"{len(self.failures)} failed checks, first: {self.failures[:5]}"
 
     def read(self):
         return {name: bit(getattr(self.dut, name)) for name in OUTPUTS}

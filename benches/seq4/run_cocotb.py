@@ -4,6 +4,7 @@ import sys
 from cocotb_tools.runner import get_runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))  # the tests import benches.lib.checks
 
 
 def main(folder, source=ROOT / "rtl" / "seq4.sv"):

@@ -6,6 +6,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
+from benches.lib.checks import Checks
 from seq4_model import (AMP, BIAS, BIAS_COUNT, BREAK, CHANNELS, MAKE, MAKE_COUNT, OFF, OUTPUTS, SETTLE_COUNT,
                         SYNC_STAGES, VECTORS, WAKE_COUNT, Sequencer4, bits)
 
@@ -73,12 +74,10 @@ def is_ready(model):
     return model.state in (AMP, BREAK) and model.settled == SETTLE_COUNT
 
 
-class Bench:
+class Bench(Checks):
     def __init__(self, dut):
-        self.dut = dut
+        super().__init__(dut)
         self.model = Sequencer4()
-        self.failures = []
-        self.checks = 0
         self.vdd = (1 << CHANNELS) - 1  # channels whose amp_en returns as amp_ok
         self.stuck = 0                  # channels whose amp_ok is held high
         self.last = {}
@@ -86,18 +85,6 @@ class Bench:
         self.fall_ps = [None] * CHANNELS
         self.rise_ps = [None] * CHANNELS
         self.clock_ps = 0
-
-    # CHECKS
-    def check(self, condition, text):
-        self.checks += 1
-        if not condition:
-            message = f"{now():.0f} ns: {text}"
-            self.failures.append(message)
-            self.dut._log.error(message)
-
-    def finish(self):
-        self.dut._log.info(f"{self.checks} checks, {len(self.failures)} failed")
-        assert not self.failures, f"{len(self.failures)} failed checks, first: {self.failures[:5]}"
 
     def read(self):
         return {name: value(getattr(self.dut, name)) for name in OUTPUTS}

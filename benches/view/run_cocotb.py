@@ -33,7 +33,8 @@ def main(folder, parameter_file):
     parameter_file = pathlib.Path(parameter_file).resolve()
     build = folder / "sim_build"
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="view_bench", build_dir=build, timescale=("1ns", "1ps"),
+    runner.build(sources=SOURCES, includes=[ROOT / "rtl"], hdl_toplevel="view_bench", build_dir=build,
+                 timescale=("1ns", "1ps"),
                  parameters=view_parameters(model.load(parameter_file)), always=True)
     runner.test(test_module="view_tests", hdl_toplevel="view_bench", build_dir=build, test_dir=folder,
                 results_xml=str(folder / "results.xml"), seed=1,

@@ -6,6 +6,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
+from benches.lib.checks import Checks
 from okasense import model, trim
 
 PARAMETERS = model.load(os.environ["VIEW_PARAMETERS"])
@@ -66,29 +67,7 @@ def driven_channels(dut):
     return [index for index in range(CHANNELS) if bits >> index & 1]
 
 
-class Bench:
-    def __init__(self, dut):
-        self.dut = dut
-        self.failures = []
-        self.checks = 0
-
-    # CHECKS
-    def check(self, condition, text):
-        self.checks += 1
-        if not condition:
-            message = f"{now_ns():.0f} ns: {text}"
-            self.failures.append(message)
-            self.dut._log.error(message)
-
-    def near(self, value, expected, tolerance, text):
-        self.dut._log.info(f"{text}: {value:.9g}, model {expected:.9g}")
-        self.check(abs(value - expected) <= tolerance,
-                   f"{text} is {value:.6g}, model {expected:.6g}, tolerance {tolerance:.3g}")
-
-    def finish(self):
-        self.dut._log.info(f"{self.checks} checks, {len(self.failures)} failed")
-        assert not self.failures, f"{len(self.failures)} failed checks, first: {self.failures[:5]}"
-
+class Bench(Checks):
     # STIMULUS
     async def start(self, code=trim.MIDDLE_CODE):
         dut = self.dut

@@ -22,11 +22,11 @@ def view_parameters(parameters):
 def main(folder, parameter_file, rtl=ROOT / "rtl"):
     folder = pathlib.Path(folder).resolve()
     parameter_file = pathlib.Path(parameter_file).resolve()
-    sources = [ROOT / "benches" / "view4" / "view4_bench.sv"] + [pathlib.Path(rtl).resolve() / name
-                                                                 for name in RTL_SOURCES]
+    rtl = pathlib.Path(rtl).resolve()
+    sources = [ROOT / "benches" / "view4" / "view4_bench.sv"] + [rtl / name for name in RTL_SOURCES]
     build = folder / "sim_build"
     runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="view4_bench", build_dir=build, timescale=("1ns", "1ps"),
+    runner.build(sources=sources, includes=[rtl], hdl_toplevel="view4_bench", build_dir=build, timescale=("1ns", "1ps"),
                  parameters=view_parameters(model.load(parameter_file)), always=True)
     runner.test(test_module="view4_tests", hdl_toplevel="view4_bench", build_dir=build, test_dir=folder,
                 results_xml=str(folder / "results.xml"), seed=1,

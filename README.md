@@ -151,7 +151,7 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ### Behavioural view
 
-`rtl/tia_view.sv` is the channel's view for digital simulation. It runs the sequencer of `rtl/seq.sv` and writes the analog part as the model's equations in `rtl/tia_macro_view.sv`, so OUT settles to VREF + OFFSET + (TRIM − 16) · CODE_STEP + I · Z through the model's second-order loop in the wake-up, MAKE and BREAK. The loop is stepped every 10 ns and at every pin change, and VDD is taken as good. The parameters carry the model's names (LOW_RESISTANCE, LOW_GATE, LOW_CAPACITANCE, the same for HIGH, OPEN_LOOP_GAIN, UNITY_HZ, OFFSET, CODE_STEP, LEAKAGE) and default to the model bench's tt figures, with VREF, SOURCE_CAPACITANCE, TIME_STEP_NS and RETURN_DELAY_NS beside them. A real port cannot float, so views that share an ADC net meet in `rtl/adc_bus.sv`, which passes the one driven voltage, gives NaN while none drives and raises conflict with an `$error` when two or more do (N4). `tests/test_view.py` runs the cocotb bench in `benches/view` on the model's tt and slow parameters. It holds OUT's final value to the model within 10 µV and its 1 % settling after EN and after RANGE within one 10 ns step, and puts four views on one net, where at most one may drive, the net must read NaN in the break-before-make gap and an overlap must be flagged. The view adds these ports to the macro's logic pins:
+`rtl/tia_view.sv` is the channel's view for digital simulation. It runs the sequencer of `rtl/seq.sv` and writes the analog part as the model's equations in `rtl/tia_macro_view.sv`, so OUT settles to VREF + OFFSET + (TRIM − 16) · CODE_STEP + I · Z through the model's second-order loop in the wake-up, MAKE and BREAK. The loop is stepped every 10 ns and at every pin change, and VDD is taken as good. The parameters carry the model's names (LOW_RESISTANCE, LOW_GATE, LOW_CAPACITANCE, the same for HIGH, OPEN_LOOP_GAIN, UNITY_HZ, OFFSET, CODE_STEP, LEAKAGE) and default to the model bench's tt figures, with VREF, SOURCE_CAPACITANCE, TIME_STEP_NS and RETURN_DELAY_NS beside them. They are declared once, in `rtl/tia_view_parameters.svh`, which every view includes. A real port cannot float, so views that share an ADC net meet in `rtl/adc_bus.sv`, which passes the one driven voltage, gives NaN while none drives and raises conflict with an `$error` when two or more do (N4). `tests/test_view.py` runs the cocotb bench in `benches/view` on the model's tt and slow parameters. It holds OUT's final value to the model within 10 µV and its 1 % settling after EN and after RANGE within one 10 ns step, and puts four views on one net, where at most one may drive, the net must read NaN in the break-before-make gap and an overlap must be flagged. The view adds these ports to the macro's logic pins:
 
 | Port | Type | Function |
 |---|---|---|
