@@ -4,7 +4,7 @@ okasense_tia is a current-sense transimpedance channel for the housekeeping ADC 
 
 The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
 
-Every analog leaf is drawn by its own script in `layout/`, and `layout/tia.py` places and wires them as one macro, `tia`. Every bench that places the channel simulates the macro's flat extraction. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors.
+Every analog leaf is drawn by its own script in `layout/`, and `layout/tia.py` places and wires them as one macro, `tia`. Every bench that places the channel simulates the macro's flat extraction. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors. `spice/tia4.spice` puts four such channels on one OUT under one sequencer, which selects or scans them for a shared ADC input (Four-channel macro, below).
 
 ## Macro
 
@@ -275,7 +275,7 @@ The worst setup path runs from the channel register through READY to the capture
 
 ### Shared bias (N1)
 
-An idle channel must not load IBIAS, or the selected channel loses its bias. Each channel's bias leaf takes IBIAS through an NMOS switch (4 µm by 0.5 µm, 6 mV at 10 µA at slow) that its own bias_en closes, and its parking of the reference diode, the start-up device and the cascode-gate mirrors sits on the inner side of that switch. While no channel is biased, the reference would otherwise rise to its compliance, so one dump NMOS on the pin side, driven through a NOR of the four bias_en and a level shifter, sinks it and keeps it near VSS (20.3 mV at fast, 125 °C). The switch is part of the channel macro, so a lone channel in power-down leaves IBIAS open, and its reference sits at its compliance until EN rises. The single channel's 35 rows were met again with the switch at tt, slow and fast (`signoff run signoff/tia.toml --only spec` on the netlist of commit 0ff067b). The leaves' bias_ratio_error reads 0.25 %, 0.17 % and 0.39 % at tt, slow and fast, as before the switch, and the bias leaf keeps its 3,318 µm² (`signoff sim signoff/leaves.toml bias_ratio` and `signoff run signoff/leaves.toml --only lvs,goals` on commit 145120a).
+An idle channel must not load IBIAS, or the selected channel loses its bias. Each channel's bias leaf takes IBIAS through an NMOS switch (4 µm by 0.5 µm, 6 mV at 10 µA at slow) that its own bias_en closes, and its parking of the reference diode, the start-up device and the cascode-gate mirrors sits on the inner side of that switch. While no channel is biased, the reference would otherwise rise to its compliance, so one dump NMOS on the pin side, driven through a NOR of the four bias_en and a level shifter, sinks it and keeps it near VSS (20.3 mV at fast, 125 °C). The switch is part of the channel macro, so a lone channel in power-down leaves IBIAS open, and its reference sits at its compliance until EN rises. With the switch the single channel meets its 35 rows at tt, slow and fast, and the leaves' configuration passes with the bias leaf at 3,318 µm² as before (CI run on commit 1c05977). The leaves' bias_ratio_error reads 0.25 %, 0.17 % and 0.39 % at tt, slow and fast (`signoff sim signoff/leaves.toml bias_ratio` on commit 145120a).
 
 ### Switch and scan timing
 
@@ -308,7 +308,7 @@ The rows of `signoff/tia4.toml` are our own (the specification has no four-chann
 
 - channel_switch is CH changed from channel 1 at 10 nA to channel 0 at 0.5 µA and back, both in 3.9 MΩ: READY high with the new channel's OUT within 1 % of its final. READY sets it both ways at every corner.
 - idle_input_step is the largest move of the selected channel's OUT in the 10 µs after channel 2's IN steps from 0 to 5 µA.
-- shared_bias_tail compares the selected channel's op-amp tail current (the sum of the extracted tail devices) with that of a lone channel on its own 10 µA reference in the same deck, woken at the same time. The lone channel takes its enables from one PWL source, because Icarus runs one sequencer per ngspice run (`doc/failures.rst`).
+- shared_bias_tail compares the selected channel's op-amp tail current (the sum of the extracted tail devices) with that of a lone channel on its own supply and 10 µA reference in the same deck, averaged from 35 µs to 40 µs, once both have settled. The lone channel's enables rise together at 5 µs from one PWL source, because Icarus runs one sequencer per ngspice run (`doc/failures.rst`).
 - powerdown_current is the VDD current of the four channels, the dump and its shifter, averaged from 12 µs to 17 µs after EN falls, after channel 0 has woken, with IBIAS applied.
 - scan_sample is each sample, OUT at READY's rise, against its channel's OUT when DONE ends the conversion 5 µs later. The four channels carry 0.5 µA, 10 nA, 2 µA and 0.1 µA, the third in 500 kΩ, and the ADC's DONE pulse is 20 ns, the shortest that the sequencer must catch.
 - model_switch compares `okasense.model.channel_switch`, with parameters from the model bench's block runs at the same corner, with the switch bench. Both are set by READY. OUT's own settling is modelled less closely: the model reads from 1.6 µs earlier (fast, to 10 nA) to 6.1 µs later (slow, to 10 nA) than the transistors, as in the wake (`doc/datasheet.rst`), because it leaves out the channel's kick at enable and the gates' charge. Its latest, 18.1 µs at slow, is still before READY.
@@ -389,7 +389,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the four configurations, which took 15 min 30 s on 8 cores in a clean clone with an empty HOME (commit ea5d28f, 5,333 s user and 101 s system). The same run on commit 2d77e17 took 11 min 18 s (3,885 s user and 78 s system). Most of it is the channel configuration. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 21 min 45 s on 8 cores in a clean clone with an empty HOME (commit 1c05977, 7,166 s user and 128 s system, 121.6 CPU-minutes). The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
