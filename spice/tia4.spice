@@ -19,8 +19,43 @@ xch3 vdd vddl vss in3 out vref ibias trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 bia
 * IBIAS DUMP
 * Each channel opens its own IBIAS switch when its bias is off, so while no channel is biased
 * the reference is sunk here, on the pin side, and stays settled for the next wake.
-xidle idle bias0 bias1 bias2 bias3 vddl vss sg13g2_nor4_1
-xshift_idle vdd vddl vss idle idle_on lshift
-XMDUMP ibias idle_on vss vss sg13_hv_nmos w=1u l=0.5u
+xidle idle bias0 bias1 bias2 bias3 vddl vss sg13g2_nor4_1 ; the kit's smallest NOR, it switches once a wake
+xshift_idle vdd vddl vss idle idle_on lshift ; the channel's own shifter, so the dump's gate swings to VDD
+XMDUMP ibias idle_on vss vss sg13_hv_nmos w=1u l=0.5u ; minimum: 10 uA leaves IBIAS at about 20 mV at fast, 125 C
+
+* WIRE LOADS
+* tia4 is not drawn yet, so these are estimates for the four channel macros side by side at a
+* 250 um pitch, the sequencer west of channel 0. OUT runs about 850 um of TopMetal1 (0.04 fF/um)
+* along the south edge, VREF and IBIAS about 850 um of Metal4 between VSS lines (0.1 fF/um).
+* Channel k's enables and amp_ok run about 250 um plus 250 k um of Metal3 in a bus (0.1 fF/um)
+* round the channels before it, and channel 0's face the sequencer across 50 um. Each IN is a
+* short stub from the macro's north edge. The trim pins are static and carry none.
+xwire_out out vss cparasitic c=40f
+xwire_vref vref vss cparasitic c=90f
+xwire_ibias ibias vss cparasitic c=90f
+xwire_in0 in0 vss cparasitic c=5f
+xwire_in1 in1 vss cparasitic c=5f
+xwire_in2 in2 vss cparasitic c=5f
+xwire_in3 in3 vss cparasitic c=5f
+xwire_bias0 bias0 vss cparasitic c=5f
+xwire_amp0 amp0 vss cparasitic c=5f
+xwire_lo0 lo0 vss cparasitic c=5f
+xwire_hi0 hi0 vss cparasitic c=5f
+xwire_ok0 ok0 vss cparasitic c=5f
+xwire_bias1 bias1 vss cparasitic c=50f
+xwire_amp1 amp1 vss cparasitic c=50f
+xwire_lo1 lo1 vss cparasitic c=50f
+xwire_hi1 hi1 vss cparasitic c=50f
+xwire_ok1 ok1 vss cparasitic c=50f
+xwire_bias2 bias2 vss cparasitic c=75f
+xwire_amp2 amp2 vss cparasitic c=75f
+xwire_lo2 lo2 vss cparasitic c=75f
+xwire_hi2 hi2 vss cparasitic c=75f
+xwire_ok2 ok2 vss cparasitic c=75f
+xwire_bias3 bias3 vss cparasitic c=100f
+xwire_amp3 amp3 vss cparasitic c=100f
+xwire_lo3 lo3 vss cparasitic c=100f
+xwire_hi3 hi3 vss cparasitic c=100f
+xwire_ok3 ok3 vss cparasitic c=100f
 
 .ends tia4
