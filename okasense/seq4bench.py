@@ -1,9 +1,8 @@
 import argparse
-import os
 import pathlib
 import sys
 
-from okasense.seqbench import COCOTB_VARIABLES, BenchError, read_reset_log, read_results, run, work_folder
+from okasense.seqbench import COCOTB_VARIABLES, BenchError, cocotb_test, reset_test, work_folder
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seq4"
@@ -11,25 +10,6 @@ RTL = ROOT / "rtl" / "seq4.sv"
 
 # Under pytest the cocotb runner names its results file after the calling test.
 HIDDEN_VARIABLES = COCOTB_VARIABLES + ("PYTEST_",)
-
-
-def reset_test(folder, source=RTL):
-    folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", "-o", folder / "reset.vvp", BENCH / "reset_tb.sv", source], folder / "build.log",
-        folder)
-    run(["vvp", "-n", folder / "reset.vvp"], folder / "reset.log", folder)
-    return read_reset_log((folder / "reset.log").read_text())
-
-
-def cocotb_test(folder, source=RTL):
-    folder.mkdir(parents=True, exist_ok=True)
-    env = {name: value for name, value in os.environ.items() if not name.startswith(HIDDEN_VARIABLES)}
-    env["PYTHONDONTWRITEBYTECODE"] = "1"
-    results = folder / "results.xml"
-    run([sys.executable, BENCH / "run_cocotb.py", folder, source], folder / "cocotb.log", folder, env)
-    if not results.exists():
-        raise BenchError(f"cocotb left no {results}, see {folder / 'cocotb.log'}")
-    return read_results(results)
 
 
 def main(argv=None):
@@ -41,8 +21,8 @@ def main(argv=None):
         raise BenchError(f"{source} does not exist")
 
     folder = work_folder("seq4bench_")
-    unknown = reset_test(folder / "reset", source)
-    tests, failed = cocotb_test(folder / "cocotb", source)
+    unknown = reset_test(folder / "reset", BENCH, source)
+    tests, failed = cocotb_test(folder / "cocotb", BENCH, [source], HIDDEN_VARIABLES)
     print(f"okasense.seq4bench: {failed} of {tests} cocotb tests failed, logs in {folder}", file=sys.stderr)
 
     # failures counts failed cocotb tests, each of which makes many checks

@@ -90,19 +90,23 @@ def run(command, log, cwd, env=None):
         raise BenchError(f"{pathlib.Path(str(command[0])).name} exited with {result.returncode}, see {log}")
 
 
-def reset_test(folder):
+def reset_test(folder, bench=BENCH, source=RTL):
+    """Unknown outputs after reset, from the bench's reset_tb.sv on the sequencer source."""
     folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", "-o", folder / "reset.vvp", BENCH / "reset_tb.sv", RTL], folder / "build.log", folder)
+    run(["iverilog", "-g2012", "-o", folder / "reset.vvp", bench / "reset_tb.sv", source], folder / "build.log",
+        folder)
     run(["vvp", "-n", folder / "reset.vvp"], folder / "reset.log", folder)
     return read_reset_log((folder / "reset.log").read_text())
 
 
-def cocotb_test(folder):
+def cocotb_test(folder, bench=BENCH, arguments=(), hidden=COCOTB_VARIABLES):
+    """Tests and failed tests of the bench's run_cocotb.py, with the caller's variables that start with
+    one of hidden left out of its environment."""
     folder.mkdir(parents=True, exist_ok=True)
-    env = {name: value for name, value in os.environ.items() if not name.startswith(COCOTB_VARIABLES)}
+    env = {name: value for name, value in os.environ.items() if not name.startswith(hidden)}
     env["PYTHONDONTWRITEBYTECODE"] = "1"
     results = folder / "results.xml"
-    run([sys.executable, BENCH / "run_cocotb.py", folder], folder / "cocotb.log", folder, env)
+    run([sys.executable, bench / "run_cocotb.py", folder, *arguments], folder / "cocotb.log", folder, env)
     if not results.exists():
         raise BenchError(f"cocotb left no {results}, see {folder / 'cocotb.log'}")
     return read_results(results)

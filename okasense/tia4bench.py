@@ -162,7 +162,7 @@ def model_switch(folder, header, netlist, corner, temperature, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okasense.tia4bench")
     parser.add_argument("bench", choices=["switch"])
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)  # the switch is its only bench so far
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

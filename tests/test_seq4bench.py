@@ -47,19 +47,19 @@ def test_counts_match_the_single_channel():
 # FIGURES
 def test_figures_after_both_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(seq4bench, "reset_test", lambda folder, source: 2)
-    monkeypatch.setattr(seq4bench, "cocotb_test", lambda folder, source: (35, 3))
+    monkeypatch.setattr(seq4bench, "reset_test", lambda folder, bench, source: 2)
+    monkeypatch.setattr(seq4bench, "cocotb_test", lambda folder, bench, arguments, hidden: (35, 3))
 
     assert seq4bench.main([]) == 0
     assert capsys.readouterr().out.splitlines() == ["sequencer4_bench = 3", "sequencer4_reset = 2"]
 
 
 def test_no_figure_when_a_run_fails(tmp_path, monkeypatch, capsys):
-    def crash(folder, source):
+    def crash(folder, bench, arguments, hidden):
         raise seq4bench.BenchError("vvp exited with 1")
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(seq4bench, "reset_test", lambda folder, source: 0)
+    monkeypatch.setattr(seq4bench, "reset_test", lambda folder, bench, source: 0)
     monkeypatch.setattr(seq4bench, "cocotb_test", crash)
 
     with pytest.raises(seq4bench.BenchError):
@@ -72,11 +72,6 @@ def test_no_figure_without_the_source(tmp_path, monkeypatch, capsys):
     with pytest.raises(seq4bench.BenchError, match="does not exist"):
         seq4bench.main(["--rtl", str(tmp_path / "seq4.sv")])
     assert capsys.readouterr().out == ""
-
-
-def test_failed_command_raises(tmp_path):
-    with pytest.raises(seq4bench.BenchError):
-        seq4bench.run(["false"], tmp_path / "false.log", tmp_path)
 
 
 # BENCH

@@ -5,8 +5,6 @@ import shutil
 import subprocess
 import sys
 
-import pytest
-
 from okasense import seqbench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
