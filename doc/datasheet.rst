@@ -623,7 +623,7 @@ Each channel takes IBIAS through its own switch, closed by its bias enable, so a
 
 .. image:: switch.png
 
-The plot is the switch bench at tt, 27 °C, drawn by ``make switch-plot`` from the signoff run of ``signoff/tia4.toml`` on commit bca3788, which gave SIGNOFF PASS. Every figure below comes from that run, at tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs) and fast (ff, 3.6 V, 125 °C, bcs), each corner at its own temperature. Typical is tt.
+The plot is the switch bench at tt, 27 °C, drawn by ``make switch-plot`` from ``signoff run signoff/tia4.toml --only spec`` on commit 4615430, where every row was met. Every figure below comes from that run, at tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs) and fast (ff, 3.6 V, 125 °C, bcs), each corner at its own temperature. Typical is tt.
 
 ===================================================  ======  ======  ======  ======  ===========
 Parameter                                            Min     Typ     Max     Unit    Limit
@@ -636,7 +636,7 @@ Selected tail current against a lone channel                 0.000   0.005   %  
 VDD current, one channel awake at 10 nA, 3.9 MΩ      124.1   129.8   135.2   µA      ≤ 360 at tt
 VDD current, power-down, IBIAS applied, 125 °C                       118.8   nA      ≤ 800
 Scan, DONE to READY of the next channel                      21.0            µs
-Scan, sample at READY against the channel's final    0.023   0.026   0.110   %       ≤ 1
+Scan, sample at READY against the channel's final    0.023   0.026   0.111   %       ≤ 1
 Model's switch time against the transistors                  0.006   0.006   µs      ≤ 1
 ===================================================  ======  ======  ======  ======  ===========
 
@@ -657,4 +657,4 @@ Not run
 - The VDD-good detector's decision time runs at slow only, where the bias and the comparator are slowest.
 - The source capacitance search and the supply rejection curve run at tt, slow and fast, not at the corner crossings. The rejection curve runs at each corner's own temperature only.
 - The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck. The same holds for the four-channel sequencer.
-- The four-channel macro has no layout yet. Its benches run four copies of the channel macro's extraction without the wiring between them, at each corner's own temperature only, and the scan runs once per corner with one set of currents.
+- The four-channel macro has no layout yet. Its benches run four copies of the channel macro's extraction with estimated loads for the wiring between them, at each corner's own temperature only, and the scan runs once per corner with one set of currents.

@@ -93,12 +93,12 @@ A later review of the plan for the VDD-good detector, the channel macro and the 
      - tia4 with one channel selected: each idle bias leaf shunted ibias to VSS in power-down, so three idle channels would hold the shared IBIAS near 10 mV and the selected channel would have no bias. Removing that shunt alone is not enough: the idle start-up devices and the cascode-gate mirrors, all on ibias, would take the reference.
      - blocks a row
      - ``spice/bias.spice`` takes IBIAS through a series NMOS switch closed by the leaf's own enable, and the parking, start-up device and mirrors sit on the inner side of it. ``spice/tia4.spice`` has one dump to VSS on the pin side, on while no channel's bias_en is high. ``layout/bias.py`` draws the switch, and the leaf keeps its size.
-     - ``signoff run signoff/tia4.toml`` on commit bca3788 (SIGNOFF PASS): shared_bias_tail, the selected channel's tail current against a lone channel's on its own reference, differs by at most 0.005 % (fast; limit 2 %); powerdown_current with IBIAS applied and all four channels down is 118.8 nA at fast, 125 °C (limit 800 nA), with IBIAS held at 20.3 mV by the dump. The single channel's 35 rows were met with the switch at every corner, and the leaves' configuration passed with the bias leaf drawn with it (CI run on commit 1c05977).
+     - ``signoff run signoff/tia4.toml --only spec`` on commit 4615430, every row met: shared_bias_tail, the selected channel's tail current against a lone channel's on its own reference, differs by at most 0.005 % (fast; limit 2 %); powerdown_current with IBIAS applied and all four channels down is 118.8 nA at fast, 125 °C (limit 800 nA), with IBIAS held at 20.3 mV by the dump. The single channel's 35 rows were met with the switch at every corner, and the leaves' configuration passed with the bias leaf drawn with it (CI run on commit 1c05977).
    * - N2
      - Scan mode with a DONE pulse one ADC clock wide (125 ns at 8 MHz): the 1 MHz two-flop synchroniser catches it one time in eight, so the scan sticks. READY stays high for 2 to 3 clocks after DONE, so the ADC starts a second conversion on a channel that is being switched off, and that DONE then skips a channel.
      - risk
      - In ``rtl/seq4.sv`` DONE clocks a capture flop that is armed only while READY is high, drops READY at once, and is cleared once the sequencer has stepped.
-     - ``benches/seq4`` (``python3 -m okasense.seq4bench``, run by ``make test``): an ADC model that converts whenever READY is high, with DONE pulses of 20 ns, 0.5 us and 3 us at random phases (fixed seed), with and without stray DONE pulses while READY is low. Each channel is sampled once, in order, over two rounds, READY falls in the time step of DONE, and no sample is tagged with a channel whose amp_en was low. 0 of 35 tests failed, and tests/test_seq4bench.py passed in the CI run on commit ea5d28f. In transistors, the scan bench of ``signoff/tia4.toml`` runs the four extracted channels with ``rtl/seq4.sv`` and an ADC model whose DONE pulse is 20 ns: each channel was visited once, in order, with no tag on a channel whose amp_en was low, and each sample within 0.110 % of its channel's final, at tt, slow and fast (scan_failures 0, scan_sample; signoff run on commit bca3788).
+     - ``benches/seq4`` (``python3 -m okasense.seq4bench``, run by ``make test``): an ADC model that converts whenever READY is high, with DONE pulses of 20 ns, 0.5 us and 3 us at random phases (fixed seed), with and without stray DONE pulses while READY is low. Each channel is sampled once, in order, over two rounds, READY falls in the time step of DONE, and no sample is tagged with a channel whose amp_en was low. 0 of 35 tests failed, and tests/test_seq4bench.py passed in the CI run on commit ea5d28f. In transistors, the scan bench of ``signoff/tia4.toml`` runs the four extracted channels with ``rtl/seq4.sv`` and an ADC model whose DONE pulse is 20 ns: each channel was visited once, in order, with no tag on a channel whose amp_en was low, and each sample within 0.111 % of its channel's final, at tt, slow and fast (scan_failures 0, scan_sample; ``signoff run signoff/tia4.toml --only spec`` on commit 4615430).
    * - N3
      - VDD soft start from 0 V with VDDL, CLK and EN up: the AND gate and the down-shifter pass a 1 from about 0.6 V, while the comparator and the bias have no headroom until about 1.5 V, so an unbiased comparator output would decide READY. With IBIAS missing at full VDD the same happens.
      - risk

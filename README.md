@@ -243,7 +243,7 @@ The worst setup path runs from the channel register through READY to the capture
 
 ## Four-channel macro
 
-`spice/tia4.spice` is the four-channel macro, tia4: four channel macros (`tia`, as drawn) on one OUT, run by the four-channel sequencer. The channels share OUT, VREF, IBIAS, VDD, VDDL, VSS, CLK and RST_N, and each has its own IN, TRIM[4:0] and RANGE bit. Only one channel's output stage is on at a time, so the ADC input sees one driver and no switch in series. tia4 has no layout of its own yet. Its benches simulate four copies of the channel macro's flat extraction, `rtl/seq4.sv` in Icarus through d_cosim (`benches/lib/seq4.inc`, with an sg13g2_buf_1 from the kit's layout on each of the 16 enables), and the IBIAS dump below.
+`spice/tia4.spice` is the four-channel macro, tia4: four channel macros (`tia`, as drawn) on one OUT, run by the four-channel sequencer. The channels share OUT, VREF, IBIAS, VDD, VDDL, VSS, CLK and RST_N, and each has its own IN, TRIM[4:0] and RANGE bit. Only one channel's output stage is on at a time, so the ADC input sees one driver and no switch in series. tia4 has no layout of its own yet. Its benches simulate four copies of the channel macro's flat extraction, `rtl/seq4.sv` in Icarus through d_cosim (`benches/lib/seq4.inc`, with an sg13g2_buf_1 from the kit's layout on each of the 16 enables), and the IBIAS dump below. The wiring between the channels is not drawn, so `spice/tia4.spice` carries estimated loads for a row of four channels: 40 fF on OUT, 90 fF each on VREF and IBIAS, and 5 fF to 100 fF on each channel's enables and amp_ok, growing with its distance from the sequencer.
 
 ```
  CLK RST_N EN CH[1:0] SCAN DONE RANGE[3:0] --> seq4 (VDDL) --> READY, READY_CH[1:0]
@@ -283,9 +283,9 @@ An idle channel must not load IBIAS, or the selected channel loses its bias. Eac
 
 In select mode a change of CH drops READY at once. Once the change has passed its synchroniser, the old channel's amp_en falls, the new channel wakes through BIAS and AMP, and its amp_en rises 2 µs after the old one fell. READY returns 20.5 µs after the change, as after EN. The new channel's OUT starts from the level that the old channel left on the ADC input and settles well before READY: between 10 nA and 0.5 µA in 3.9 MΩ it is within 1 % of its final 11.8 µs to 15.5 µs after the change at the three corners. A RANGE change of the selected channel works as in one channel, and an idle channel's RANGE takes effect at its next wake.
 
-In scan mode the sequencer wakes channel 0 at EN and steps to the next channel on each DONE. DONE drops READY within a few nanoseconds, the old channel's amp_en falls 3 µs later, once the capture flop's synchroniser has passed DONE to the state machine, and the next channel's amp_en rises 2 µs after that. READY rises 21 µs after DONE with READY_CH naming the channel, so a scan of the four channels takes four times 21 µs plus the ADC's conversion time (scan bench at tt, commit bca3788).
+In scan mode the sequencer wakes channel 0 at EN and steps to the next channel on each DONE. DONE drops READY within a few nanoseconds, the old channel's amp_en falls 3 µs later, once the capture flop's synchroniser has passed DONE to the state machine, and the next channel's amp_en rises 2 µs after that. READY rises 21 µs after DONE with READY_CH naming the channel, so a scan of the four channels takes four times 21 µs plus the ADC's conversion time (scan bench at tt, commit 4615430).
 
-The rows of `signoff/tia4.toml` are our own (the specification has no four-channel rows). `signoff run signoff/tia4.toml` gave SIGNOFF PASS on commit bca3788, in a clean clone on 8 cores. The whole run took 2,475 s user and 27 s system (41.7 CPU-minutes, 8 min 4 s), which bounds the rows' own time (`--only spec`) against the 90 CPU-minutes allowed.
+The rows of `signoff/tia4.toml` are our own (the specification has no four-channel rows). The figures below come from `signoff run signoff/tia4.toml --only spec` on commit 4615430 in a clean clone on 8 cores, with the estimated wire loads of `spice/tia4.spice`, where all 16 rows were met. It took 2,787 s user and 26 s system, 46.9 CPU-minutes against the 90 allowed (9 min 10 s). The whole configuration, with its planted fault, gave SIGNOFF PASS on commit bca3788 without the wire loads, with the same figures to three digits except scan_sample at fast (0.110 % there, 0.111 % here), and again in the CI run named under Running it. tia4 has no layout of its own yet, and `signoff/pending` says so.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -297,7 +297,7 @@ The rows of `signoff/tia4.toml` are our own (the specification has no four-chann
 | powerdown_current | ≤ 800 nA | | | 118.8 nA |
 | powerdown_ready | READY low | | | low |
 | scan_failures | 0 | 0 | 0 | 0 |
-| scan_sample | ≤ 1 % | 0.026 % | 0.023 % | 0.110 % |
+| scan_sample | ≤ 1 % | 0.026 % | 0.023 % | 0.111 % |
 | model_switch | ≤ 1 µs | 0.006 µs | 0.006 µs | 0.006 µs |
 | sequencer4_bench | 0 failed tests | 0 of 35 | | |
 | sequencer4_reset | 0 unknown outputs | 0 | | |
@@ -419,16 +419,16 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 
 The runs and times come from the CI run on commit ea5d28f (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
-The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the signoff run of that configuration on commit bca3788 (8 min 4 s, 2,475 s user and 27 s system on 8 cores), shared out by `tools/bench_times.py` in proportion to the measured CPU of the whole run. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
+The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in `signoff run signoff/tia4.toml --only spec` on commit 4615430 (9 min 10 s, 2,787 s user and 26 s system on 8 cores), shared out by `tools/bench_times.py` in proportion to the measured CPU of the whole run. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 402.3 | 20.1 |
-| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 361.8 | 18.1 |
-| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 97.8 | 1.6 |
-| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 109.8 | 1.8 |
-| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.4 | 0.0 |
-| all | | 9 | | 41.7 |
+| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 448.6 | 22.4 |
+| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 406.8 | 20.3 |
+| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 115.9 | 1.9 |
+| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 129.0 | 2.1 |
+| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.5 | 0.0 |
+| all | | 9 | | 46.9 |
 
 The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the signoff run of `signoff/leaves.toml` on commit bcff5cb, where each run had one core. That run was not timed as a whole, so these are spans, not measured CPU:
 
