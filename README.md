@@ -285,7 +285,7 @@ In select mode a change of CH drops READY at once. Once the change has passed it
 
 In scan mode the sequencer wakes channel 0 at EN and steps to the next channel on each DONE. DONE drops READY within a few nanoseconds, the old channel's amp_en falls 3 µs later, once the capture flop's synchroniser has passed DONE to the state machine, and the next channel's amp_en rises 2 µs after that. READY rises 21 µs after DONE with READY_CH naming the channel, so a scan of the four channels takes four times 21 µs plus the ADC's conversion time (scan bench at tt, commit 4615430).
 
-The rows of `signoff/tia4.toml` are our own (the specification has no four-channel rows). The figures below come from `signoff run signoff/tia4.toml --only spec` on commit 4615430 in a clean clone on 8 cores, with the estimated wire loads of `spice/tia4.spice`, where all 16 rows were met. It took 2,787 s user and 26 s system, 46.9 CPU-minutes against the 90 allowed (9 min 10 s). The whole configuration, with its planted fault, gave SIGNOFF PASS on commit bca3788 without the wire loads, with the same figures to three digits except scan_sample at fast (0.110 % there, 0.111 % here), and again in the CI run named under Running it. tia4 has no layout of its own yet, and `signoff/pending` says so.
+The rows of `signoff/tia4.toml` are our own (the specification has no four-channel rows). The figures below come from `signoff run signoff/tia4.toml --only spec` on commit 4615430 in a clean clone on 8 cores, with the estimated wire loads of `spice/tia4.spice`, where all 16 rows were met. It took 2,787 s user and 26 s system, 46.9 CPU-minutes against the 90 allowed (9 min 10 s). The whole configuration, with its planted fault, gave SIGNOFF PASS on commit bca3788 without the wire loads, with the same figures to three digits except scan_sample at fast (0.110 % there, 0.111 % here), and with them in the CI run on commit 698eef0. tia4 has no layout of its own yet, and `signoff/pending` says so.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -389,7 +389,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 21 min 45 s on 8 cores in a clean clone with an empty HOME (commit 1c05977, 7,166 s user and 128 s system, 121.6 CPU-minutes). The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 20 min 57 s on 8 cores in a clean clone with an empty HOME (commit 698eef0, 7,103 s user and 123 s system, 120.4 CPU-minutes), and 21 min 45 s on commit 1c05977. The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
@@ -397,50 +397,50 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 81.4 | 4.1 |
-| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 31.2 | 14.0 |
-| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 57.1 | 8.6 |
-| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.4 | 8.0 |
-| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 4.1 | 0.6 |
-| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 7.3 | 1.1 |
-| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 11.1 | 1.7 |
-| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 27.8 | 4.2 |
-| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 67.0 | 3.4 |
-| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 54.0 | 0.9 |
-| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 51.7 | 2.6 |
-| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 78.3 | 3.9 |
-| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 17.0 | 0.9 |
-| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 5.9 | 0.3 |
-| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 14.7 | 0.7 |
-| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 36.8 | 1.8 |
-| sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.6 | 0.0 |
-| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 87.0 | 1.5 |
-| all | | 299 | | 58.2 |
+| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 64.8 | 3.2 |
+| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 27.5 | 12.4 |
+| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 48.0 | 7.2 |
+| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.0 | 6.7 |
+| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 3.1 | 0.5 |
+| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 6.4 | 1.0 |
+| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 9.9 | 1.5 |
+| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 24.1 | 3.6 |
+| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 51.9 | 2.6 |
+| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 40.5 | 0.7 |
+| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 37.5 | 1.9 |
+| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 76.9 | 3.8 |
+| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 18.1 | 0.9 |
+| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 3.1 | 0.2 |
+| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 12.9 | 0.6 |
+| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 29.4 | 1.5 |
+| sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.9 | 0.0 |
+| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 71.6 | 1.2 |
+| all | | 299 | | 49.5 |
 
-The runs and times come from the CI run on commit ea5d28f (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
+The runs and times come from the CI run on commit 698eef0 (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. The CI run on ea5d28f, before the bias leaf's IBIAS switch, gave 58.2 minutes of spans for the same 299 runs. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
-The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in `signoff run signoff/tia4.toml --only spec` on commit 4615430 (9 min 10 s, 2,787 s user and 26 s system on 8 cores), shared out by `tools/bench_times.py` in proportion to the measured CPU of the whole run. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
+The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the same CI run on commit 698eef0. `signoff run signoff/tia4.toml --only spec` on commit 4615430, with the same netlists and benches, measured 2,787 s user and 26 s system under `/usr/bin/time` (46.9 CPU-minutes, 9 min 10 s on 8 cores) against 46.6 minutes of spans. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 448.6 | 22.4 |
-| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 406.8 | 20.3 |
-| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 115.9 | 1.9 |
-| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 129.0 | 2.1 |
-| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.5 | 0.0 |
-| all | | 9 | | 46.9 |
+| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 460.6 | 23.0 |
+| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 412.9 | 20.6 |
+| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 118.5 | 2.0 |
+| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 145.1 | 2.4 |
+| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.2 | 0.0 |
+| all | | 9 | | 48.1 |
 
-The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the signoff run of `signoff/leaves.toml` on commit bcff5cb, where each run had one core. That run was not timed as a whole, so these are spans, not measured CPU:
+The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the CI run on commit 698eef0, where each run had one core. That run was not timed for each configuration, so these are spans, not measured CPU. In the same run the macro's configuration spent 1.1 minutes on its wake bench (3 runs of 22.6 s on the macro's flat extraction) and the op-amp's 1.1 minutes on opamp_loop (9 runs of 7.6 s):
 
 | Bench | Runs | Span each (s) | Spans (min) |
 |---|---|---|---|
-| vddgood_threshold | 180 | 4.1 | 12.4 |
-| trimdac_dnl | 20 | 17.4 | 5.8 |
-| vddgood_valid | 20 | 4.0 | 1.3 |
-| vddgood_supply | 9 | 3.8 | 0.6 |
-| bias_ratio | 3 | 7.3 | 0.4 |
-| lshift | 2 | 11.3 | 0.4 |
-| downshift | 2 | 5.0 | 0.2 |
-| bank_leakage | 1 | 1.7 | 0.0 |
+| vddgood_threshold | 180 | 2.1 | 6.4 |
+| trimdac_dnl | 20 | 7.8 | 2.6 |
+| vddgood_valid | 20 | 2.5 | 0.8 |
+| vddgood_supply | 9 | 2.4 | 0.4 |
+| bias_ratio | 3 | 4.2 | 0.2 |
+| lshift | 2 | 5.2 | 0.2 |
+| downshift | 2 | 2.5 | 0.1 |
+| bank_leakage | 1 | 0.8 | 0.0 |
 
 Figures that a deck cannot measure cleanly (settling, rail distance, phase margin, linearity) come from `python3 -m okasense.post`, which the configuration runs after each deck.
