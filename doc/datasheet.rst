@@ -47,7 +47,7 @@ Pins
    * - IN
      - VDD
      - analog in
-     - sense current, held at VREF; current out of IN is positive
+     - sense current, held at VREF while the channel is awake and at VSS in power-down; current out of IN is positive
    * - OUT
      - VDD
      - analog out

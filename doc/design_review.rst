@@ -118,7 +118,7 @@ A later review of the plan for the VDD-good detector, the channel macro and the 
 Corner crossings
 ----------------
 
-Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives (``make crossings``, results in ``crossings/results.rst``). Every row was met at every crossing. One case came close enough to change the design.
+Each block's shortest bench also ran once at 17 crossings of process, supply, temperature and passives (``make crossings``, results in ``crossings/results.rst``). Every row was met at every crossing. C1 came close enough to change the design, and C2 came from a bench added later.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +134,8 @@ Each block's shortest bench also ran once at 14 crossings of process, supply, te
      - degrades margin
      - The op-amp change that met the PSRR row (third attempt in ``doc/failures.rst``) parks the mirror gate at VSS in power-down, so the output gates start high on enable and OUT heads toward VSS at once.
      - make crossings on commit 7fb388c, with the extracted op-amp and the 14-count READY: OUT settles 4.9 us before READY at that crossing and at least 3.1 us before it over all 42 wake runs (sf, 3.6 V, 125 C, typical passives, 10 nA). The 0.20 us figure came from an earlier make crossings run on the first cut, whose results file was replaced.
+   * - C2
+     - Zero input after another channel held OUT at VDD: the gates charge the floating IN to 1.37 V, and OUT settles 64.6 us after EN at fast.
+     - blocks a row
+     - IN clamped to VSS in power-down.
+     - wake_shared_out_high, ``signoff/tia.toml``.

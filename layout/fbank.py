@@ -18,7 +18,7 @@ def column_kinds(hi_count, lo_count):
 # The gates sit in groups of their own at the east end, beside the IN spine.
 LOGIC = [
     [Group("vss", "xinvlon xinvhin xinvenn xnorlon1 xnorlon2 xnorhin1 xnorhin2 xclamplo xclamphi"),
-     Group("vdd", "xnorlop1 xnorlop2 xnorhip1 xnorhip2"), Group("vss", "xgatehin xgatelon", gate_below=True)],
+     Group("vdd", "xnorlop1 xnorlop2 xnorhip1 xnorhip2"), Group("vss", "xclampin xgatehin xgatelon", gate_below=True)],
     [Group("vdd", "xinvlop xinvhip xinvenp"), Group("vdd", "xgatehip xgatelop", gate_below=True)],
 ]
 PORTS_NORTH = ["in", "vss", "vdd", "sel_lo", "sel_hi", "en"]

@@ -38,6 +38,13 @@ xnorhin2 clamphi en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
 xclamplo branchlo clamplo vss vss sg13_hv_nmos w=0.5u l=0.45u  ; sinks up to 9 uA (OUT 3.4 V, 395 kOhm)
 xclamphi branchhi clamphi vss vss sg13_hv_nmos w=0.5u l=0.45u
 
+* INPUT CLAMP
+* In power-down nothing else sinks IN, and the gates charge it from the branches (subthreshold
+* current with OUT near VDD when hot, GIDL of the PMOS halves when cold). At zero input IN would
+* float up to 1.5 V and take tens of microseconds after the wake to return through 3.9 MOhm.
+* The clamp holds IN at VSS instead, where a sense current leaves it anyway.
+xclampin in en_n vss vss sg13_hv_nmos w=0.3u l=1u  ; off, adds 4 pA to IN at ff, 125 C
+
 * TRANSMISSION GATES
 * Only the NMOS conducts with IN at 0.2 V. The PMOS is minimum size because its junction to the well leaks into IN.
 * Both NMOS are kept small, at up to 0.17 % of R at ff, 3.6 V, 125 C. The selected gate sits at VDD, so its

@@ -13,12 +13,14 @@ CONFIG = "crossings/crossings.toml"
 RESULTS = ROOT / "crossings" / "results.rst"
 PARALLEL = 4
 
-BLOCK_BENCHES = ("opamp_loop", "tia_loop", "trimrange", "wake")
-DEVICE_BENCHES = ("opamp_loop", "wake")
+BLOCK_BENCHES = ("opamp_loop", "tia_loop", "trimrange", "wake", "wake_shared")
+DEVICE_BENCHES = ("opamp_loop", "wake", "wake_shared")
+LEAKAGE_BENCHES = ("wake_shared",)
 WAKE_CURRENTS = ("10n", "0.25u", "0.5u")
 
-# The skewed-device crossings bear only on the op-amp and the level shifters,
-# so they run those two benches.
+# The skewed-device crossings bear only on the op-amp, the level shifters and the
+# leakage at IN, so they run those benches. The leakage crossings set the high
+# supply against each process and temperature for IN's power-down level alone.
 CROSSINGS = {
     "slow": BLOCK_BENCHES,
     "ff_3v0_hot_bcs": BLOCK_BENCHES,
@@ -34,6 +36,9 @@ CROSSINGS = {
     "fs_3v0_hot": DEVICE_BENCHES,
     "fs_3v6_cold": DEVICE_BENCHES,
     "fs_3v6_hot": DEVICE_BENCHES,
+    "ff_3v6_room_bcs": LEAKAGE_BENCHES,
+    "tt_3v6_hot": LEAKAGE_BENCHES,
+    "ss_3v6_hot_wcs": LEAKAGE_BENCHES,
 }
 
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
@@ -134,9 +139,10 @@ def write_results(outcomes, corners, rows, commit, changed, date):
             figure_lines.append((corner, bench, condition, name, f"{value:.5g}", limit_text(row), verdict))
             if verdict != "met":
                 misses.append(f"{corner}, {bench} {condition}: {name} = {value:.5g}, limit {limit_text(row)}")
-        if bench == "wake" and {"out_settle_us", "ready_us"} <= figures.keys():
+        if bench.startswith("wake") and {"out_settle_us", "ready_us"} <= figures.keys():
             lead = figures["ready_us"] - figures["out_settle_us"]
-            wake_lines.append((corner, current, f"{figures['out_settle_us']:.5g}", f"{figures['ready_us']:.5g}", f"{lead:.4g}"))
+            source = current if bench == "wake" else "0, OUT from VDD"
+            wake_lines.append((corner, source, f"{figures['out_settle_us']:.5g}", f"{figures['ready_us']:.5g}", f"{lead:.4g}"))
 
     corner_lines = []
     for corner in corners:
@@ -151,8 +157,7 @@ def write_results(outcomes, corners, rows, commit, changed, date):
         "================",
         "",
         f"These figures come from ``make crossings`` run on {date} on {source}. Each block's shortest bench "
-        "ran once at each crossing, with every leaf extracted from its layout, estimated wire loads on the "
-        "nets between the leaves, and at the crossing's own "
+        "ran once at each crossing, on the channel macro's flat extraction, and at the crossing's own "
         "temperature. The limits are the specification's rows in ``signoff/tia.limits.toml`` and "
         "``signoff/tia.toml``, and each verdict is the one that ``signoff sim`` printed for its row.",
         "",
@@ -171,7 +176,9 @@ def write_results(outcomes, corners, rows, commit, changed, date):
         "Wake-up against READY",
         "---------------------",
         "",
-        "Times are from EN rising. The lead is how long before READY the output has settled within 1 %.",
+        "Times are from EN rising. The lead is how long before READY the output has settled within 1 %. "
+        "The input '0, OUT from VDD' is the wake_shared bench: zero input after another channel held OUT at VDD, "
+        "and EN 10 ns after a CLK edge, so READY comes half a clock later than in the wake bench.",
         "",
         simple_table(("Corner", "Input", "Output settled (us)", "READY (us)", "Lead (us)"), wake_lines),
         "",
@@ -202,7 +209,7 @@ def main():
     date = datetime.date.today().isoformat()
 
     # Wake runs are the longest, so they start first.
-    order = sorted(jobs, key=lambda job: job[1] != "wake")
+    order = sorted(jobs, key=lambda job: not job[1].startswith("wake"))
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         futures = {pool.submit(run, job, temperatures[job[0]], out): job for job in order}

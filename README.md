@@ -2,7 +2,7 @@
 
 okasense_tia is a current-sense transimpedance channel for the housekeeping ADC of a multi-rail PMIC, built as a hard macro on IHP SG13G2. A regulator's sense mirror sinks current from IN. The op-amp holds IN at VREF (0.2 V) and supplies that current through the selected feedback resistor, so OUT = VREF + I·R with R = 500 kΩ or 3.9 MΩ. The analog part uses sg13_hv devices on VDD (3.0 to 3.6 V, -40 to 125 °C), and a sequencer on VDDL (1.2 V, 1 MHz clock) wakes it, changes range and raises READY. A VDD-good detector on the VDD side holds the sequencer's counts, and with them READY, until VDD has passed its threshold of 2.76 V to 2.90 V.
 
-The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, and the feedback gates open. Nothing is in series with OUT, so several channels can share one ADC input.
+The op-amp is a PMOS-input folded cascode with a floating class-AB output stage. Its two output devices are also the tri-state switch. In power-down the output PMOS gate is pulled to VDD and the output NMOS gate to VSS, the feedback gates open, and IN is held at VSS. Nothing is in series with OUT, so several channels can share one ADC input.
 
 Every analog leaf is drawn by its own script in `layout/`, and `layout/tia.py` places and wires them as one macro, `tia`. Every bench that places the channel simulates the macro's flat extraction. `doc/datasheet.rst` gives the channel's characteristics over the corners, with its curves, and sets the model's predictions beside the transistors. `spice/tia4.spice` puts four such channels on one OUT under one sequencer, which selects or scans them for a shared ADC input (Four-channel macro, below).
 
@@ -32,7 +32,7 @@ The analog channel is one hard macro of 246.6 µm by 252.8 µm (62,332 µm², si
                  +-- fbank: R 500k || Cf_lo -- gate_lo --+
         OUT <----+                                      +---- IN <-- sense mirror (10 pF)
                  +-- fbank: R 3.9M || Cf_hi -- gate_hi --+
-                      (idle branch clamped to VSS while the amplifier is on)
+                      (idle branch clamped to VSS while the amplifier is on, IN clamped to VSS while it is off)
  VREF 0.2 V --> opamp(+)   IN --> opamp(-)   opamp out --> OUT
  CLK RST_N EN RANGE --> seq (1.2 V) --> buffers --> lshift x4 --> bias_on amp_on lo_on hi_on
  VDD, VREF, bias_on --> vddgood: amp_on AND VDD good --> downshift --> seq (amp_ok)
@@ -44,7 +44,7 @@ The analog channel is one hard macro of 246.6 µm by 252.8 µm (62,332 µm², si
 | `bias` | spice/bias.spice | Cascode mirrors from IBIAS, taken through a series switch that its enable closes, currents for the op-amp and trim DAC, parked in power-down; drawn by layout/bias.py |
 | `opamp` | spice/opamp.spice | PMOS-input folded cascode, floating class-AB control, output pair as tri-state switch, cascode Miller compensation into the NMOS folding node; drawn by layout/opamp.py |
 | `trimdac` | spice/trimdac.spice | 5-bit current steering into the folding nodes, every unit always steered to one side; drawn by layout/trimdac.py |
-| `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh, branches in spice/fbank_branches.spice), MIM feedback capacitors, gates on the IN side, idle-branch clamps; drawn by layout/fbank.py |
+| `fbank` | spice/fbank.spice | rhigh in series with rppd (40 % rhigh, branches in spice/fbank_branches.spice), MIM feedback capacitors, gates on the IN side, idle-branch clamps, a clamp that holds IN at VSS in power-down; drawn by layout/fbank.py |
 | `lshift` | spice/lshift.spice | 1.2 V to VDD shifter, output low while VDDL is missing; drawn by layout/lshift.py |
 | `downshift` | spice/downshift.spice | VDD to 1.2 V shifter that returns amp_good as amp_ok; drawn by layout/downshift.py |
 | `vddgood` | spice/vddgood.spice | VDD divider against VREF in a PMOS-input comparator with hysteresis, run by bias_on; passes amp_on only while VDD is above its threshold, and is low without bias; drawn by layout/vddgood.py |
@@ -60,7 +60,7 @@ Devices were sized from the gm/ID tables in `gmid/`, which `tools/gmid.py` gener
 | VDD | 3.3 V | supply | analog supply, 3.0 to 3.6 V |
 | VDDL | 1.2 V | supply | sequencer and shifter inputs, 1.08 to 1.32 V |
 | VSS | | ground | common ground |
-| IN | VDD | analog in | sense current, held at VREF |
+| IN | VDD | analog in | sense current, held at VREF, and at VSS in power-down |
 | OUT | VDD | analog out | VREF + I·R, high impedance in power-down |
 | VREF | VDD | analog in | 0.2 V reference, gates of the op-amp and of the VDD-good comparator only |
 | IBIAS | VDD | analog in | 10 µA reference, sunk into an NMOS diode through a switch that is open in power-down |
@@ -109,7 +109,7 @@ The areas are signoff's (CELL.area_um2 in the leaves' and the op-amp's configura
 
 ![Feedback bank](doc/fbank_layout.png) ![Bias](doc/bias_layout.png) ![Trim DAC](doc/trimdac_layout.png) ![VDD-good detector](doc/vddgood_layout.png) ![Level shifter](doc/lshift_layout.png) ![Down-shifter](doc/downshift_layout.png)
 
-- **fbank**: one column for each segment, an rhigh strip and its rppd strip, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch is 52 segments in a serpentine split either side of the eight 500 kΩ columns, so that the bank sits beside the op-amp at 1.77 to 1. Cf_lo and Cf_hi sit side by side above the array, and the gates with their logic at the top, next to IN. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
+- **fbank**: one column for each segment, an rhigh strip and its rppd strip, all vertical, with a full-length dummy rppd strip at each edge. The 3.9 MΩ branch is 52 segments in a serpentine split either side of the eight 500 kΩ columns, so that the bank sits beside the op-amp at 1.77 to 1. Cf_lo and Cf_hi sit side by side above the array, and the gates with their logic at the top, next to IN, with IN's power-down clamp beside the NMOS gates. OUT leaves south on TopMetal1, IN and the control pins north. IN and the branch nodes keep to the east edge over the gates, between VSS spines, and each gate's poly strap lies under the device so that the selects leave away from IN (`doc/failures.rst`).
 - **bias**: each output mirror interdigitated with its reference diode over two NMOS rows and one PMOS row, dummies at the row ends, and the cascodes in rows of their own in the same order. The input switch (four fingers) sits in a ring of its own at the west end of the top row, the op-amp's currents leave north and ibias, en and the supplies south.
 - **trimdac**: the 14-unit reference and the 31 unit sources in one array of five columns and nine rows, the 1-unit source at the centre and every other weight in pairs placed point-symmetric about it, with a dummy row above and below and a dummy at each row end. Every dummy is a whole 1 µm by 10 µm unit, so the edge units see the same surroundings as the inner ones. The steering switches and the bit inverters share one row beside the array. t0 to t4 leave north, outa and outb east.
 - **vddgood**: the 17 divider strips and two dummies in one array of equal-direction rhigh strips at the top, the short hysteresis strip inside it, and the transistors in four rows below, with the input pair in ABBA order and the mirror side by side, each between dummies. Every port leaves south on Metal4.
