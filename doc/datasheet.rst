@@ -182,6 +182,20 @@ The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on
      - 16.9
      - µs
      - extracted
+   * - Wake-up from zero input, OUT left at VDD by another channel
+     - 3.9 MΩ, EN 10 ns after a CLK edge
+     - 21.0
+     - 21.0
+     - 21.0
+     - µs
+     - extracted, e9084ec
+   * - OUT within 1 % after EN, same case
+     - 3.9 MΩ, EN 10 ns after a CLK edge
+     - 12.0
+     - 13.1
+     - 17.2
+     - µs
+     - extracted, e9084ec
    * - Range change, OUT within 1 %
      - 0.5 µA, either direction
      - 11.7
@@ -323,7 +337,7 @@ The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on
      - nA
      - extracted
 
-The wake-up time is set by READY at every corner. OUT settles at least 3.5 µs before READY at the three corners, and at least 3.7 µs before it over the 14 corner crossings of ``make crossings`` on commit bcff5cb (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+The wake-up time is set by READY at every corner. In power-down IN is held at VSS, so a channel wakes from zero input as it does from a sense current, wherever another channel has left OUT. OUT settles at least 3.6 µs before READY at the three corners (CI run on commit e9084ec), and at least 2.9 µs before it over the 17 corner crossings of ``make crossings`` on commit b02435d (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
 
 Sequencer timing
 ----------------
@@ -341,7 +355,7 @@ MAKE, both gates, READY low                 count                   4
 BREAK, new gate, READY low                  amp_ok high for count   14
 ==========================================  ======================  ======
 
-READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY three clocks after the slowest output settling seen, 17.4 µs at the sf, 3.6 V, 125 °C crossing with 10 nA (``make crossings`` on commit 7fb388c, with only the op-amp drawn). With every leaf drawn the slowest is 16.8 µs, at the sf, 3.6 V, 125 °C crossing with wcs passives and 0.5 µA (``make crossings`` on commit bcff5cb). EN low returns every output to low at the next clock edge, and RST_N does so at once.
+READY rises on the 21st rising edge, counting the first edge that samples EN high, 20.5 µs after EN in the benches, and 20.5 µs after a RANGE change. The settle count of 14 keeps READY at least 2.9 µs after the slowest output settling seen, 18.1 µs after EN at the fs, 3.6 V, 125 °C crossing from zero input with OUT left at VDD, where EN comes 10 ns after a clock edge and READY at 21.0 µs (``make crossings`` on commit b02435d, on the macro's extraction). EN low returns every output to low at the next clock edge, and RST_N does so at once.
 
 The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (sg13g2_stdcell, slow and fast Liberty, 1 MHz, 5 % derate). The block has no power ring: its rails join TopMetal1 straps, which are its supply pins. On commit ea8445a it is 64.32 µm by 64.26 µm (4,133.2 µm²). Setup slack is 18.888 ns against the 20 ns bound on the asynchronous inputs, hold slack is 0.133 ns, and detailed routing ends with no violation.
 
@@ -623,7 +637,7 @@ Each channel takes IBIAS through its own switch, closed by its bias enable, so a
 
 .. image:: switch.png
 
-The plot is the switch bench at tt, 27 °C, drawn by ``make switch-plot`` from ``signoff run signoff/tia4.toml --only spec`` on commit 4615430, where every row was met. Every figure below comes from that run, at tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs) and fast (ff, 3.6 V, 125 °C, bcs), each corner at its own temperature. Typical is tt.
+The plot is the switch bench at tt, 27 °C, drawn by ``make switch-plot`` from ``signoff run signoff/tia4.toml --only spec`` on commit 4615430, where every row was met. Every figure below comes from that run, at tt (3.3 V, 27 °C), slow (ss, 3.0 V, -40 °C, wcs) and fast (ff, 3.6 V, 125 °C, bcs), each corner at its own temperature, except the idle input step, which comes from the CI run on commit e9084ec, where each idle channel holds its IN at VSS. Typical is tt.
 
 ===================================================  ======  ======  ======  ======  ===========
 Parameter                                            Min     Typ     Max     Unit    Limit
@@ -631,7 +645,7 @@ Parameter                                            Min     Typ     Max     Uni
 Switch, CH change to READY with OUT within 1 %       20.5    20.5    20.5    µs      ≤ 25
 OUT within 1 % after a switch, 10 nA and 0.5 µA      11.8    14.9    15.5    µs
 Break before make, amp_en to amp_en                  1.98    1.98    2.00    µs      ≥ 1
-Selected OUT moved by an idle IN stepped to 5 µA     0.015   0.059   0.183   mV      ≤ 0.5
+Selected OUT moved by an idle IN stepped to 5 µA     0.009   0.010   0.011   mV      ≤ 0.5
 Selected tail current against a lone channel                 0.000   0.005   %       ≤ 2
 VDD current, one channel awake at 10 nA, 3.9 MΩ      124.1   129.8   135.2   µA      ≤ 360 at tt
 VDD current, power-down, IBIAS applied, 125 °C                       118.8   nA      ≤ 800
@@ -653,7 +667,7 @@ Not run
 - Mismatch is run with 20 samples, at the three corners. The 1000-sample trim yield is the model's, not the transistors'.
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figures are from .noise with the enables static, and the sequencer's clock is not in them.
 - The 500 kΩ output noise has no transistor run at the corners. The noise bench runs the 3.9 MΩ range at 27 °C only, and its 500 kΩ spectrum is drawn from the same run at 27 °C.
-- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI, last on commit bcff5cb.
+- The corner crossings (``make crossings``) run each block's shortest bench once, outside CI, last on commit b02435d.
 - The VDD-good detector's decision time runs at slow only, where the bias and the comparator are slowest.
 - The source capacitance search and the supply rejection curve run at tt, slow and fast, not at the corner crossings. The rejection curve runs at each corner's own temperature only.
 - The sequencer's routed netlist is not simulated at gate level, and the flow's GDS is not checked by a DRC or LVS deck. The same holds for the four-channel sequencer.

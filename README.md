@@ -121,7 +121,7 @@ The leaves' own configuration `signoff/leaves.toml` holds each of them to zero D
 |---|---|---|---|
 | bias_ratio_error | ≤ 3 % | 0.39 % (fast) | tt, slow, fast, each output at the op-amp's voltage at that corner |
 | trimdac_dnl | ≤ 0.5 step | 0.134 step (sample 9) | tt, 20 mismatch samples |
-| in_leakage | ≤ 200 pA | 166 pA | fast (ff, 3.6 V, 125 °C), each range, OUT 0.2 V to VDD - 0.2 V |
+| in_leakage | ≤ 200 pA | 170.5 pA | fast (ff, 3.6 V, 125 °C), each range, OUT 0.2 V to VDD - 0.2 V |
 | lshift_delay | ≤ 100 ns | 3.2 ns (slow) | slow, fast |
 | lshift_static | ≤ 10 nA | 5.0 nA (fast) | slow, fast |
 | downshift_delay | ≤ 100 ns | 6.3 ns (slow) | slow, fast |
@@ -133,7 +133,7 @@ The leaves' own configuration `signoff/leaves.toml` holds each of them to zero D
 | vddgood_low_without_ibias | ≤ 0.3 V | 0.049 V | DC sweep of VDD from 0 to 3.6 V with IBIAS at 0, as the current (N3) |
 | vddgood_valid | ≤ 2 µs | 1.47 µs (sample 2) | slow, 20 mismatch samples, VDD 50 mV over each sample's threshold (N5) |
 
-The trim DAC row read 0.121 step on commit 8909def, when its end dummies were 1 µm long, and 0.132 step on commit bcff5cb with the dummies drawn as whole units. On commit bcff5cb, before the rings and tracks were tightened, the detector's threshold spread from 2.759 V to 2.901 V, its hysteresis was at least 58 mV and it was valid within 1.68 µs. The planted fault tests/faults/vddgood_divider_tap.patch lengthens the divider's lower strips, which puts the rising threshold at about 2.39 V, and the vddgood_rising_min row catches it.
+The in_leakage figure includes IN's power-down clamp, which adds 4 pA once it is off (CI run on commit e9084ec). The trim DAC row read 0.121 step on commit 8909def, when its end dummies were 1 µm long, and 0.132 step on commit bcff5cb with the dummies drawn as whole units. On commit bcff5cb, before the rings and tracks were tightened, the detector's threshold spread from 2.759 V to 2.901 V, its hysteresis was at least 58 mV and it was valid within 1.68 µs. The planted fault tests/faults/vddgood_divider_tap.patch lengthens the divider's lower strips, which puts the rising threshold at about 2.39 V, and the vddgood_rising_min row catches it.
 
 `signoff/opamp.toml` now finds every cell of its bench drawn, and gives SIGNOFF PASS: zero DRC errors, an LVS match of the op-amp, bias and trim DAC, and a follower margin of 72.9° into 20 pF at its worst, fast, -40 °C (signoff run on commit 6e0642c).
 
@@ -181,7 +181,7 @@ It writes the parameters to `model_parameters.json` in its run folder, reads the
 
 ## Sequencer
 
-`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side through the VDD-good detector. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY also stays low while a RANGE change is still in the synchroniser, so a RANGE pulse of one clock cannot raise it again just before MAKE. READY rises 20.5 µs after EN (signoff run of 5a925e7), and OUT settles at least 3.5 µs before it at every corner and at least 3.7 µs before it at every crossing (`make crossings` on bcff5cb).
+`rtl/seq.sv` is the wake and range sequencer. EN and RANGE pass two-flop synchronisers, and so does amp_ok, which is amp_en returned from the VDD side through the VDD-good detector. The bias runs 2 clocks alone, then the amplifier wakes with both gates closed for 3 clocks, and READY rises after 14 clocks with amp_ok high. A RANGE change drops READY at once, closes both gates for 4 clocks (make) and then opens the old one (break), and READY returns after another 14 clocks. READY also stays low while a RANGE change is still in the synchroniser, so a RANGE pulse of one clock cannot raise it again just before MAKE. READY rises 20.5 µs after EN (signoff run of 5a925e7). OUT settles at least 3.6 µs before it at every corner, in the wake bench and from zero input after another channel held OUT at VDD (CI run on commit e9084ec), and at least 2.9 µs before it at every crossing (`make crossings` on b02435d).
 
 - `benches/seq` holds a self-checking cocotb testbench in Icarus. A Python model of the counts (`seq_model.py`) is compared with the five outputs at every clock edge and pin change, over 35 tests: EN on both sides of a clock edge, RANGE just after an edge in both directions, amp_ok held low and dropped in AMP and BREAK, EN dropped and RST_N asserted in every state.
 - `benches/seq/reset_tb.sv` checks in Icarus that no output is unknown in or after reset, with every input left at X or Z.
@@ -291,7 +291,7 @@ The rows of `signoff/tia4.toml` are our own (the specification has no four-chann
 |---|---|---|---|---|
 | channel_switch | ≤ 25 µs | 20.5 µs | 20.5 µs | 20.5 µs |
 | break_before_make | ≥ 1 µs | 1.98 µs | 1.98 µs | 1.98 µs |
-| idle_input_step | ≤ 0.5 mV | 0.059 mV | 0.015 mV | 0.183 mV |
+| idle_input_step | ≤ 0.5 mV | 0.010 mV | 0.011 mV | 0.009 mV |
 | shared_bias_tail (N1) | ≤ 2 % | 0.000004 % | 0.000004 % | 0.0047 % |
 | active_current | ≤ 360 µA | 129.8 µA | | |
 | powerdown_current | ≤ 800 nA | | | 118.8 nA |
@@ -307,7 +307,7 @@ The rows of `signoff/tia4.toml` are our own (the specification has no four-chann
 | seq4_flow_block_area | ≤ 5,000 µm² | 4,987.2 µm² | | |
 
 - channel_switch is CH changed from channel 1 at 10 nA to channel 0 at 0.5 µA and back, both in 3.9 MΩ: READY high with the new channel's OUT within 1 % of its final. READY sets it both ways at every corner.
-- idle_input_step is the largest move of the selected channel's OUT in the 10 µs after channel 2's IN steps from 0 to 5 µA.
+- idle_input_step is the largest move of the selected channel's OUT in the 10 µs after channel 2's IN steps from 0 to 5 µA. An idle channel holds its IN at VSS, so the step barely reaches the shared nets. Its figures come from the CI run on commit e9084ec.
 - shared_bias_tail compares the selected channel's op-amp tail current (the sum of the extracted tail devices) with that of a lone channel on its own supply and 10 µA reference in the same deck, averaged from 35 µs to 40 µs, once both have settled. The lone channel's enables rise together at 5 µs from one PWL source, because Icarus runs one sequencer per ngspice run (`doc/failures.rst`).
 - powerdown_current is the VDD current of the four channels, the dump and its shifter, averaged from 12 µs to 17 µs after EN falls, after channel 0 has woken, with IBIAS applied.
 - scan_sample is each sample, OUT at READY's rise, against its channel's OUT when DONE ends the conversion 5 µs later. The four channels carry 0.5 µA, 10 nA, 2 µA and 0.1 µA, the third in 500 kΩ, and the ADC's DONE pulse is 20 ns, the shortest that the sequencer must catch.
@@ -349,13 +349,13 @@ The column with every leaf extracted comes from `signoff run signoff/tia.toml --
 | flow_hold_slack | ≥ 0 ns | | 0.125 ns | 0.125 ns | 0.125 ns | slow and fast Liberty |
 | flow_route_violations | 0 | | 0 | 0 | 0 | |
 
-The raw offset sigma is 0.60 mV with every leaf extracted and 0.79 mV on the macro, an estimate from 20 samples in each case. Over the 27 wake runs OUT settles within 16.9 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.7 dB at fast, 41.4 dB at tt and 42.4 dB at slow, and on the macro 40.5 dB, 41.3 dB and 42.3 dB, so the 46 dB aim is not met, and the row keeps 0.5 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
+The raw offset sigma is 0.60 mV with every leaf extracted and 0.79 mV on the macro, an estimate from 20 samples in each case. IN's power-down clamp added a device to the extraction, which changes each sample's mismatch draw: in the CI run on commit e9084ec the sigma reads 0.85 mV, the trimmed offset lies within 0.39 mV at 27 °C and within 0.85 mV over every corner and temperature. Over the 27 wake runs OUT settles within 16.9 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.7 dB at fast, 41.4 dB at tt and 42.4 dB at slow, and on the macro 40.5 dB, 41.3 dB and 42.3 dB, so the 46 dB aim is not met, and the row keeps 0.5 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
 
-Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. With VDD ramped from 0 V over 200 µs and EN already high, READY rises at 3.11 V at tt, 3.14 V at fast and only once VDD has reached its 3.0 V at slow, and it never rises with IBIAS at 0 (N3). `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
+Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. The wake_shared bench wakes the channel from zero input after another channel's output stage has held OUT at VDD through the power-down, with EN 10 ns after a clock edge: READY rises at 21.0 µs, and OUT settles 12.0 µs to 17.2 µs after EN, because IN is held at VSS in power-down (wake_shared_out_high, CI run on commit e9084ec). READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. With VDD ramped from 0 V over 200 µs and EN already high, READY rises at 3.11 V at tt, 3.14 V at fast and only once VDD has reached its 3.0 V at slow, and it never rises with IBIAS at 0 (N3). `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
 
 ### Corner crossings
 
-Each block's shortest bench also ran once at 14 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 8 minutes on 4 cores). `crossings/results.rst` holds the table from commit bcff5cb, with every leaf extracted and the detector in the channel. Every row was met at every crossing. The least follower margin was 74.6° (ff, 3.0 V, 125 °C, bcs passives) and the least TIA margin 60.8° (ss, 3.0 V, 125 °C, bcs passives), and OUT settled at least 3.7 µs before READY in every wake run (sf, 3.6 V, 125 °C, wcs passives, 0.5 µA).
+Each block's shortest bench also ran once at 17 crossings of process, supply, temperature and passives, outside CI (`make crossings`, about 10 minutes on 4 cores). `crossings/results.rst` holds the table from commit b02435d, on the macro's flat extraction. Every row was met at every crossing. The least follower margin was 74.6° (ff, 3.0 V, 125 °C, bcs passives) and the least TIA margin 60.8° (ss, 3.0 V, 125 °C, bcs passives). The wake from zero input with OUT left at VDD (wake_shared) runs at every crossing, and at three more with the high supply (ff at 27 °C, tt and ss at 125 °C) where IN's leakage is largest. OUT settled at least 2.9 µs before READY in every wake run, least in that bench at fs, 3.6 V, 125 °C (18.1 µs after EN, READY at 21.0 µs).
 
 ### Planted faults
 
@@ -397,27 +397,28 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 64.8 | 3.2 |
-| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 27.5 | 12.4 |
-| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 48.0 | 7.2 |
-| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.0 | 6.7 |
-| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 3.1 | 0.5 |
-| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 6.4 | 1.0 |
-| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 9.9 | 1.5 |
-| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 24.1 | 3.6 |
-| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 51.9 | 2.6 |
-| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 40.5 | 0.7 |
-| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 37.5 | 1.9 |
-| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 76.9 | 3.8 |
-| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 18.1 | 0.9 |
-| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 3.1 | 0.2 |
-| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 12.9 | 0.6 |
-| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 29.4 | 1.5 |
-| sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.9 | 0.0 |
-| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 71.6 | 1.2 |
-| all | | 299 | | 49.5 |
+| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 66.3 | 3.3 |
+| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 27.0 | 12.2 |
+| wake_shared | EN rising to OUT within 1 % with READY high from zero input, after another channel's output stage held OUT at VDD, EN 10 ns after a CLK edge | 9 | 27.7 | 4.1 |
+| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 45.4 | 6.8 |
+| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.5 | 8.3 |
+| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 4.3 | 0.6 |
+| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 6.7 | 1.0 |
+| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 10.6 | 1.6 |
+| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 27.7 | 4.2 |
+| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 50.8 | 2.5 |
+| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 42.6 | 0.7 |
+| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 40.1 | 2.0 |
+| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 78.1 | 3.9 |
+| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 17.4 | 0.9 |
+| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 4.3 | 0.2 |
+| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 22.1 | 1.1 |
+| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 29.7 | 1.5 |
+| sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.8 | 0.0 |
+| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 77.6 | 1.3 |
+| all | | 308 | | 56.3 |
 
-The runs and times come from the CI run on commit 698eef0 (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. The CI run on ea5d28f, before the bias leaf's IBIAS switch, gave 58.2 minutes of spans for the same 299 runs. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
+The runs and times come from the CI run on commit e9084ec (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. The CI run on 698eef0, before the wake_shared bench, gave 49.5 minutes of spans for 299 runs, and the one on ea5d28f, before the bias leaf's IBIAS switch, 58.2 minutes for the same runs. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
 The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the same CI run on commit 698eef0. `signoff run signoff/tia4.toml --only spec` on commit 4615430, with the same netlists and benches, measured 2,787 s user and 26 s system under `/usr/bin/time` (46.9 CPU-minutes, 9 min 10 s on 8 cores) against 46.6 minutes of spans. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
 
