@@ -106,7 +106,7 @@ The VDD-good detector holds READY low while VDD is under its threshold, so EN ma
 Characteristics
 ---------------
 
-The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on commit bcff5cb, with every analog leaf extracted from its layout, the VDD-good detector in the channel and the kit's buffers from the kit's layout. Rows whose source names commit 8909def come from that earlier run, before the bank was folded, the trim DAC's dummies lengthened and the detector added, and were not read again. Estimated wire loads remain on the nets between the leaves. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
+The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on commit bcff5cb, with every analog leaf extracted from its layout, the VDD-good detector in the channel and the kit's buffers from the kit's layout. Rows whose source names commit 8909def come from that earlier run, before the bank was folded, the trim DAC's dummies lengthened and the detector added, and were not read again. The supply rejection row comes from ``make psrr-curve`` on commit 74c152d, on the macro's flat extraction, and the rows whose source names commit e9084ec from the CI run on that commit. Estimated wire loads remain on the nets between the leaves. The corners are tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors wcs) and fast (ff, 3.6 V, bcs). Rows with a temperature sweep ran at -40 °C, 27 °C and 125 °C at each corner, and the others at the corner's own temperature (tt 27 °C, slow -40 °C, fast 125 °C). Typical is tt at 27 °C, and minimum and maximum are taken over every corner and temperature that the row ran. Offset rows use 20 fixed-seed mismatch samples. A figure marked "model" comes from okasense/model.py with parameters from block runs at the same corner, in the model bench of the same run. Conditions are VDD at the corner, 20 pF at OUT and 10 pF at IN unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -303,11 +303,11 @@ The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on
      - model
    * - VDD rejection at 100 kHz
      - 3.9 MΩ / 500 kΩ
-     - 40.8 / 51.0
-     - 41.5 / 51.6
+     - 40.1 / 50.9
+     - 41.0 / 51.4
      -
      - dB
-     - extracted
+     - extracted, 74c152d
    * - VDD current, awake
      - 3.3 V, 27 °C, 3.9 MΩ at 0.7 µA
      -
@@ -419,20 +419,20 @@ Supply rejection
 
 .. image:: psrr.png
 
-The psrr bench drives VDD with a unit AC source and reads OUT, with the channel awake at 0.25 µA. ``make psrr-curve`` runs it at tt, slow and fast, each at its own temperature, from 1 kHz to 10 MHz in both ranges, draws the curve with ``doc/plots.py`` and writes the table to ``doc/psrr.rst``. The figures come from its run on commit 2fdd678, on the macro's flat extraction. The 100 kHz column is the psrr_100k row, and 4 MHz is read between sweep points on a straight line in log frequency.
+The psrr bench drives VDD with a unit AC source and reads OUT, with the channel awake at 0.25 µA. ``make psrr-curve`` runs it at tt, slow and fast, each at its own temperature, from 1 kHz to 10 MHz in both ranges, draws the curve with ``doc/plots.py`` and writes the table to ``doc/psrr.rst``. The figures come from its run on commit 74c152d, on the macro's flat extraction. The 100 kHz column is the psrr_100k row, and 4 MHz is read between sweep points on a straight line in log frequency.
 
 ======  ============  ======  ======  =======  ======  ======  ======
 Range   Corner        1 kHz   10 kHz  100 kHz  1 MHz   4 MHz   10 MHz
 ======  ============  ======  ======  =======  ======  ======  ======
-500 kΩ  tt, 27 °C     89.0    71.6    51.5     31.2    20.5    13.8
-500 kΩ  slow, -40 °C  88.1    70.1    50.9     33.0    21.2    14.3
-500 kΩ  fast, 125 °C  91.7    73.4    52.5     29.2    19.4    12.9
-3.9 MΩ  tt, 27 °C     75.1    61.0    41.3     31.1    20.7    14.0
-3.9 MΩ  slow, -40 °C  74.6    59.3    42.3     32.2    21.3    14.5
-3.9 MΩ  fast, 125 °C  75.3    63.1    40.5     29.8    19.7    13.1
+500 kΩ  tt, 27 °C     89.0    71.7    51.4     29.4    18.5    12.1
+500 kΩ  slow, -40 °C  88.2    70.2    50.9     31.1    19.1    12.6
+500 kΩ  fast, 125 °C  91.8    73.5    52.4     27.3    17.4    11.4
+3.9 MΩ  tt, 27 °C     75.1    61.1    41.0     29.1    18.7    12.4
+3.9 MΩ  slow, -40 °C  74.7    59.4    42.0     30.2    19.2    12.8
+3.9 MΩ  fast, 125 °C  75.3    63.2    40.1     27.7    17.6    11.6
 ======  ============  ======  ======  =======  ======  ======  ======
 
-All figures are in dB. A PMIC's regulators switch at 1 MHz to 4 MHz. There the rejection is 29.2 dB to 33.0 dB at 1 MHz and 19.4 dB to 21.3 dB at 4 MHz, least in the 500 kΩ range at fast, 125 °C. Ripple on VDD at 4 MHz therefore reaches OUT at about a tenth of its amplitude, so 10 mV of ripple gives about 1 mV at OUT. Where the ADC cannot average that out, VDD needs filtering at the switching frequency.
+All figures are in dB. A PMIC's regulators switch at 1 MHz to 4 MHz. There the rejection is 27.3 dB to 31.1 dB at 1 MHz and 17.4 dB to 19.2 dB at 4 MHz, least in the 500 kΩ range at fast, 125 °C. Ripple on VDD at 4 MHz therefore reaches OUT at about a seventh of its amplitude, so 10 mV of ripple gives about 1.35 mV at OUT. Where the ADC cannot average that out, VDD needs filtering at the switching frequency.
 
 Model against transistors
 -------------------------

@@ -349,7 +349,7 @@ The column with every leaf extracted comes from `signoff run signoff/tia.toml --
 | flow_hold_slack | ≥ 0 ns | | 0.125 ns | 0.125 ns | 0.125 ns | slow and fast Liberty |
 | flow_route_violations | 0 | | 0 | 0 | 0 | |
 
-The raw offset sigma is 0.60 mV with every leaf extracted and 0.79 mV on the macro, an estimate from 20 samples in each case. IN's power-down clamp added a device to the extraction, which changes each sample's mismatch draw: in the CI run on commit e9084ec the sigma reads 0.85 mV, the trimmed offset lies within 0.39 mV at 27 °C and within 0.85 mV over every corner and temperature. Over the 27 wake runs OUT settles within 16.9 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it reads 40.7 dB at fast, 41.4 dB at tt and 42.4 dB at slow, and on the macro 40.5 dB, 41.3 dB and 42.3 dB, so the 46 dB aim is not met, and the row keeps 0.5 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
+The raw offset sigma is 0.60 mV with every leaf extracted and 0.79 mV on the macro, an estimate from 20 samples in each case. IN's power-down clamp added a device to the extraction, which changes each sample's mismatch draw: in the CI run on commit e9084ec the sigma reads 0.85 mV, the trimmed offset lies within 0.39 mV at 27 °C and within 0.85 mV over every corner and temperature. Over the 27 wake runs OUT settles within 16.9 µs of EN, and READY rises at 20.5 µs. The PSRR stretch row was first met on the op-amp's schematic by moving both Miller capacitors to the NMOS folding node. Drawing the leaves took it down again, and three recorded attempts toward 46 dB followed (`doc/failures.rst`): inputs of the op-amp shielded from its enable, the selected range gate halved, and the bank's IN and branch nodes kept away from every net at VDD level. With the op-amp alone drawn the row reached 46.8 dB at its worst corner. With every leaf drawn it read 40.7 dB at fast, 41.4 dB at tt and 42.4 dB at slow. On the macro as it stands it reads 40.1 dB, 41.0 dB and 42.0 dB (`make psrr-curve` on commit 74c152d), so the 46 dB aim is not met, and the row keeps 0.1 dB over the specification's 40 dB. signoff marks every row of the channel configuration as met on configured netlists: every leaf extracted and the kit's buffers from the kit's layout.
 
 Our own configuration adds rows from the design review. At 10 nA and at 0.5 µA, wake-up is also 20.5 µs at every corner. The wake_shared bench wakes the channel from zero input after another channel's output stage has held OUT at VDD through the power-down, with EN 10 ns after a clock edge: READY rises at 21.0 µs, and OUT settles 12.0 µs to 17.2 µs after EN, because IN is held at VSS in power-down (wake_shared_out_high, CI run on commit e9084ec). READY falls 4.1 ns or less after a RANGE change. READY stays low while VDD is missing with EN high, and rises once VDD returns. With VDD ramped from 0 V over 200 µs and EN already high, READY rises at 3.11 V at tt, 3.14 V at fast and only once VDD has reached its 3.0 V at slow, and it never rises with IBIAS at 0 (N3). `signoff/pending` lists every open row and every part of the specification not yet built, with its reason, and CI prints it. `doc/design_review.rst` keeps the review findings and `doc/failures.rst` the design failures met on the way.
 
