@@ -389,7 +389,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 20 min 57 s on 8 cores in a clean clone with an empty HOME (commit 698eef0, 7,103 s user and 123 s system, 120.4 CPU-minutes), and 21 min 45 s on commit 1c05977. The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 28 min 36 s on 8 cores in a clean clone with an empty HOME (commit 5bb1a21, 9,651 s user and 146 s system, 163.3 CPU-minutes, under the 200 allowed), and 24 min 41 s on commit e9084ec (8,292 s user and 130 s system) with the same benches and figures. The wake_shared bench adds about 4 CPU-minutes to the 120.4 CPU-minutes of commit 698eef0. The rest moves with the shared machine's load: between the runs on e9084ec and 5bb1a21, whose netlists and figures are the same, the spans of the channel's benches grew by 18 % and those of the four-channel benches by 26 %. The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
