@@ -17,10 +17,10 @@ xdut vdd vddl 0 in out vref ibias trim0 trim1 trim2 trim3 trim4 bias_en amp_en s
 cadc out 0 20p
 
 * OTHER CHANNEL ON THE ADC LINE
-* Its output PMOS, as drawn in the op-amp, holds OUT at VDD through 1 kOhm over a long power-down
-* of this channel (the run starts from that operating point) and lets go 0.5 us before EN.
+* Its output PMOS holds OUT at VDD through 1 kOhm over a long power-down of this channel
+* (the run starts from that operating point) and lets go 0.5 us before EN.
 vholdgate holdgate 0 pwl(0 0 5.01u 0 5.015u {vdd})
-xholder holddrain holdgate vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8
+xholder holddrain holdgate vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8  ; sized as XMOP in spice/opamp.spice
 rholder holddrain out 1k
 
 * SENSE SOURCE

@@ -337,7 +337,7 @@ The transistor figures come from ``signoff run signoff/tia.toml --only spec`` on
      - nA
      - extracted
 
-The wake-up time is set by READY at every corner. In power-down IN is held at VSS, so a channel wakes from zero input as it does from a sense current, wherever another channel has left OUT. OUT settles at least 3.6 µs before READY at the three corners (CI run on commit e9084ec), and at least 2.9 µs before it over the 17 corner crossings of ``make crossings`` on commit b02435d (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
+The wake-up time is set by READY at every corner. In power-down IN is held at VSS, so a channel wakes from zero input as it does from a sense current, also after another channel has held OUT at VDD. OUT settles at least 3.6 µs before READY at the three corners (CI run on commit e9084ec), and at least 2.9 µs before it over the 17 corner crossings of ``make crossings`` on commit b02435d (``crossings/results.rst``). The 500 kΩ noise and the 3.9 MΩ nonlinearity have no row. The nonlinearity comes from the second sweep of the linearity bench in the same run, and the noise from the model.
 
 Sequencer timing
 ----------------

@@ -135,7 +135,7 @@ Each block's shortest bench also ran once at 17 crossings of process, supply, te
      - The op-amp change that met the PSRR row (third attempt in ``doc/failures.rst``) parks the mirror gate at VSS in power-down, so the output gates start high on enable and OUT heads toward VSS at once.
      - make crossings on commit 7fb388c, with the extracted op-amp and the 14-count READY: OUT settles 4.9 us before READY at that crossing and at least 3.1 us before it over all 42 wake runs (sf, 3.6 V, 125 C, typical passives, 10 nA). The 0.20 us figure came from an earlier make crossings run on the first cut, whose results file was replaced.
    * - C2
-     - Zero input after another channel held OUT at VDD: the gates charge the floating IN to 1.37 V, and OUT settles 64.6 us after EN at fast.
+     - Zero input after another channel held OUT at VDD: gate leakage floats IN to 1.37 V, and OUT settles 64.6 us after EN (fast).
      - blocks a row
      - IN clamped to VSS in power-down.
-     - wake_shared_out_high, ``signoff/tia.toml``.
+     - wake_shared_out_high, met (CI, 5bb1a21).

@@ -315,6 +315,6 @@ IN floated up in power-down at zero input
 -----------------------------------------
 
 - Seen in the wake_shared bench, which wakes the channel from zero input after another channel's output PMOS held OUT at VDD through 1 kOhm over the power-down: at fast, 125 C, IN sat at 1.37 V when EN rose, READY rose 21.0 us after EN with OUT near 0 V, and OUT came within 1 % of its final 0.20 V only 64.6 us after EN (``signoff sim signoff/tia.toml wake_shared`` on commit 5acf554, that run's record extended to 90.5 us). In the bench itself the record ends before OUT settles at fast, 125 C, and OUT settles 33.1 us after EN at fast, 27 C. The other seven runs met the row.
-- Cause: in power-down both gates are open and both idle-branch clamps are off, so each branch node follows OUT, and nothing sinks IN but junctions and the sense mirror's off current. The gates' own leakage then sets IN: subthreshold current of the PMOS halves, whose gate, well and branch side all sit at VDD once OUT is there, when hot, and GIDL at the IN side of the PMOS halves, whose gates are at VDD, when cold. On the schematic at fast with OUT at VDD and IN left to its operating point, IN reached 0.95 V at -40 C, 1.45 V at 27 C and 1.49 V at 125 C. At enable the op-amp drives OUT to VSS, and IN can come back only through the 3.9 MOhm branch into its 10 pF.
-- Tried first: each PMOS half as two PMOS in series with an NMOS to VSS at their middle, driven by the select's complement. On the schematic at fast this held IN at 57 mV at 125 C, but left it at 0.93 V at -40 C and 0.97 V at 27 C, because the GIDL of the PMOS at IN remains.
-- Fix: an NMOS (0.3 um by 1 um) from IN to VSS, driven by the bank's inverted enable, holds IN at VSS while the amplifier is off, as a sense current does. It sits with the NMOS gates, next to IN. Drawn first with a 4 um gate, it widened their group so that the select spines moved over Cf_lo, so it was shortened. In the wake_shared bench IN is within 12 uV of VSS at EN, and OUT settles 12.0 us to 17.2 us after EN with READY at 21.0 us, at tt, slow and fast at -40, 27 and 125 C. IN's leakage with the amplifier on rises from 166.4 pA to 170.5 pA at fast (in_leakage, limit 200 pA). Power-down VDD current (29.5 nA) and OUT leakage (2.84 nA) at fast, 125 C are unchanged, the 3.9 MOhm loop margin at fast, 125 C reads 61.46 deg against 61.47 deg, and the rejection at 100 kHz at fast 40.07 dB against 40.04 dB (``signoff sim`` of each bench on commit 5acf554 and with the clamp).
+- Cause: in power-down both gates are open and both idle-branch clamps are off, so each branch node follows OUT, and nothing sinks IN but junctions and the sense mirror's off current. The gates' own leakage then sets IN: subthreshold current of the PMOS halves, whose gate, well and branch side all sit at VDD once OUT is there, when hot, and GIDL at the IN side of the PMOS halves, whose gates are at VDD, when cold. In an operating-point deck of the channel's schematic in power-down at fast, with OUT at VDD and zero input, IN reached 0.95 V at -40 C, 1.45 V at 27 C and 1.49 V at 125 C (a scratch deck outside the project, not kept). At enable the op-amp drives OUT to VSS, and IN can come back only through the 3.9 MOhm branch into its 10 pF.
+- Tried first: each PMOS half as two PMOS in series with an NMOS to VSS at their middle, driven by the select's complement. In the same scratch deck this held IN at 57 mV at 125 C, but left it at 0.93 V at -40 C and 0.97 V at 27 C, because the GIDL of the PMOS at IN remains. ``signoff sim signoff/tia.toml wake_shared --schematic`` on that netlist gave no value at fast, -40 C and 27 C, where the record ended before OUT settled.
+- Fix: an NMOS (0.3 um by 1 um) from IN to VSS, driven by the bank's inverted enable, holds IN at VSS while the amplifier is off, as a sense current does. It sits with the NMOS gates, next to IN. Drawn first with a 4 um gate, it widened their group so that the select spines moved over Cf_lo, so it was shortened. In the wake_shared bench IN is within 12 uV of VSS at EN, and OUT settles 12.0 us to 17.2 us after EN with READY at 21.0 us, at tt, slow and fast at -40, 27 and 125 C. IN's leakage with the amplifier on rises from 166.4 pA to 170.5 pA at fast (in_leakage, limit 200 pA). Power-down VDD current (29.5 nA) and OUT leakage (2.84 nA) at fast, 125 C are unchanged, the 3.9 MOhm loop margin at fast, 125 C reads 61.46 deg against 61.47 deg, and the rejection at 100 kHz at fast 40.07 dB against 40.04 dB. The figures before the clamp come from ``signoff sim`` of each bench on commit 5acf554, and those with it from the CI run on commit e9084ec.
