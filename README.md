@@ -389,7 +389,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 28 min 36 s on 8 cores in a clean clone with an empty HOME (commit 5bb1a21, 9,651 s user and 146 s system, 163.3 CPU-minutes, under the 200 allowed), and 24 min 41 s on commit e9084ec (8,292 s user and 130 s system) with the same benches and figures. The wake_shared bench adds about 4 CPU-minutes to the 120.4 CPU-minutes of commit 698eef0. The rest moves with the shared machine's load: between the runs on e9084ec and 5bb1a21, whose netlists and figures are the same, the spans of the channel's benches grew by 18 % and those of the four-channel benches by 26 %. The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
+`make all` compiles the sequencer for d_cosim and writes every leaf's GDS, the macro's GDS and its LEF. `make signoff` runs `signoff run signoff/tia.toml` on top of that, `make signoff CONFIG=signoff/opamp.toml` runs the drawn op-amp's own configuration, `make signoff CONFIG=signoff/leaves.toml` that of the other leaves and `make signoff CONFIG=signoff/macro.toml` that of the macro. `make plots` draws the datasheet's curves and `make trim-yield` writes the trim yield, both from the last signoff run in `build/signoff/tia`. `make signoff CONFIG=signoff/tia4.toml` runs the four-channel macro's configuration, and `make switch-plot` draws `doc/switch.png` from its last run. `make source-capacitance` bisects the capacitance at IN for the largest value that keeps 45° of loop margin in each range and writes `doc/source_capacitance.rst`, and `make psrr-curve` runs the psrr bench at the three corners and writes `doc/psrr.png` and `doc/psrr.rst`. Both run `signoff sim` themselves on at most two cores. While designing, `make sim BENCH=wake CORNER=tt` runs one bench at one corner, and `signoff extract signoff/leaves.toml fbank` (or `signoff/opamp.toml opamp`) checks a leaf's layout against its schematic in seconds. `.ci/run` installs what it uses, runs the tests and then `signoff run` on the five configurations, which took 29 min 34 s on 8 cores in a clean clone with an empty HOME (commit 5f18b6d, 10,245 s user and 153 s system, 173.3 CPU-minutes, under the 200 allowed), 28 min 36 s on commit 5bb1a21 (163.3 CPU-minutes) and 24 min 41 s on commit e9084ec (140.4 CPU-minutes), with the same benches and figures. The wake_shared bench adds about 4 CPU-minutes to the 120.4 CPU-minutes of commit 698eef0. The rest moves with the shared machine's load: between the runs on e9084ec and 5f18b6d the spans of the channel's benches grew by 31 % and those of the four-channel benches by 25 %. The same run took 15 min 30 s on commit ea5d28f (5,333 s user and 101 s system), before the four-channel configuration, and 11 min 18 s on commit 2d77e17 (3,885 s user and 78 s system). Most of it is the channel configuration, then the four-channel one. Its benches simulate the macro as drawn, where each unit or finger is a device of its own, so the trim DAC alone has 149 devices against 35 instances in its schematic.
 
 ## Benches
 
@@ -397,51 +397,51 @@ The benches are plain ngspice decks in `benches/`. Supplies, references, trim pi
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 66.3 | 3.3 |
-| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 27.0 | 12.2 |
-| wake_shared | EN rising to OUT within 1 % with READY high from zero input, after another channel's output stage held OUT at VDD, EN 10 ns after a CLK edge | 9 | 27.7 | 4.1 |
-| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 45.4 | 6.8 |
-| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 2.5 | 8.3 |
-| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 4.3 | 0.6 |
-| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 6.7 | 1.0 |
-| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 10.6 | 1.6 |
-| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 27.7 | 4.2 |
-| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 50.8 | 2.5 |
-| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 42.6 | 0.7 |
-| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 40.1 | 2.0 |
-| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 78.1 | 3.9 |
-| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 17.4 | 0.9 |
-| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 4.3 | 0.2 |
-| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 22.1 | 1.1 |
-| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 29.7 | 1.5 |
+| convert | transimpedance in both ranges with the sequencer running, against a replica of each branch resistor, and each gate's on-resistance | 3 | 90.4 | 4.5 |
+| wake | EN rising to OUT within 1 % with READY high, 3.9 MΩ range, at 10 nA, 0.25 µA and 0.5 µA | 27 | 36.4 | 16.4 |
+| wake_shared | EN rising to OUT within 1 % with READY high from zero input, after another channel's output stage held OUT at VDD, EN 10 ns after a CLK edge | 9 | 38.2 | 5.7 |
+| range | range change both ways at 0.5 µA, settling and least rail distance, and READY's fall after RANGE | 9 | 61.8 | 9.3 |
+| trim | production trim per mismatch sample (`okasense/trimbench.py`): reading at 27 °C and code 16, code picked, reading at the run's temperature | 200 | 3.0 | 10.0 |
+| trimrange | offset at codes 0, 16 and 31, and the code step | 9 | 5.0 | 0.7 |
+| opamp_loop | follower into 20 pF at OUT = 0.3 V, VDD/2 and VDD - 0.3 V, inputs at VREF | 9 | 8.1 | 1.2 |
+| tia_loop | loop gain in each range, opened at the op-amp's inverting gate, with csource at IN (10 pF) | 9 | 12.6 | 1.9 |
+| linearity | 500 kΩ range, OUT from 0.2 V to VDD - 0.2 V, deviation from a least-squares line, then the same sweep in the 3.9 MΩ range for the datasheet | 9 | 33.8 | 5.1 |
+| powerdown | VDD current and OUT leakage with OUT forced to 0 V, VDD/2 and VDD | 3 | 75.7 | 3.8 |
+| active | VDD current awake, 500 kΩ at 0.25 µA and 3.9 MΩ at 0.7 µA, the larger reported | 1 | 61.4 | 1.0 |
+| startup | supplies ramped in reset, then VDD lost and ramped late with EN high | 3 | 69.4 | 3.5 |
+| vdd_ramp | VDD ramped from 0 V over 200 µs with EN high: VDD when READY rises | 3 | 90.9 | 4.5 |
+| no_ibias | EN high with VDD up and IBIAS at 0: READY must stay low | 3 | 22.9 | 1.1 |
+| noise | stretch row from .noise, and the noise spectrum of each range | 3 | 4.9 | 0.2 |
+| psrr | stretch row at 100 kHz, and the rejection from 1 kHz to 10 MHz in each range | 3 | 29.6 | 1.5 |
+| model | command bench: block runs for the model's parameters, model against the transistor channel | 3 | 39.8 | 2.0 |
 | sequencer | command bench without corners: the cocotb bench and the reset test | 1 | 1.8 | 0.0 |
-| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 77.6 | 1.3 |
-| all | | 308 | | 56.3 |
+| flow | command bench without corners: the stock OpenROAD flow to a block without a power ring, and its abstract LEF read back | 1 | 88.5 | 1.5 |
+| all | | 308 | | 74.0 |
 
-The runs and times come from the CI run on commit e9084ec (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. The CI run on 698eef0, before the wake_shared bench, gave 49.5 minutes of spans for 299 runs, and the one on ea5d28f, before the bias leaf's IBIAS switch, 58.2 minutes for the same runs. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
+The runs and times come from the CI run on commit 5f18b6d (`.ci/run` in a clean clone on 8 cores), the last signoff run of the channel. The machine was loaded then: the same benches and netlists gave 56.3 minutes of spans in the CI run on commit e9084ec. Each is the span of its run's folder, where signoff gives each run one core, so the spans stand for CPU time; that run's channel rows were not timed as a whole. `tools/bench_times.py` reads them. The CI run on 698eef0, before the wake_shared bench, gave 49.5 minutes of spans for 299 runs, and the one on ea5d28f, before the bias leaf's IBIAS switch, 58.2 minutes for the same runs. `signoff run signoff/tia.toml --only spec` on commit 5abd62b, timed with `/usr/bin/time` in a clean clone, took 2,961 s user and 61 s system, 50.4 CPU-minutes in all (7 min 12 s), with the convert deck still at reltol 5e-4. The same rows took 107 CPU-minutes on commit 9e6eb69, 51.1 CPU-minutes on commit bcff5cb and 47.4 CPU-minutes on commit 5a925e7, the last two with every leaf extracted and estimated loads between them. The machines are shared, and CPU time moves with their load: the same command on commit 28544c1, whose range deck still stepped at 0.1 µs, took 56.0 CPU-minutes. The channel configuration runs on KLU, except the two decks with .noise, which ngspice runs only on its sparse solver. Operating points start from the nodesets in `benches/lib/nodesets.inc`, which `make nodesets` writes from the extracted channel (`doc/failures.rst`).
 
-The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the same CI run on commit 698eef0. `signoff run signoff/tia4.toml --only spec` on commit 4615430, with the same netlists and benches, measured 2,787 s user and 26 s system under `/usr/bin/time` (46.9 CPU-minutes, 9 min 10 s on 8 cores) against 46.6 minutes of spans. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
+The four-channel configuration `signoff/tia4.toml` runs its benches on four copies of the channel macro's flat extraction with `rtl/seq4.sv` in Icarus, at each corner's own temperature. Each deck is as short as its figure allows: the switch deck ends 30 µs after its last switch, the scan deck after four visits of 26 µs, and the power-down deck wakes one channel and averages over 5 µs once it is down. The times are the spans of each run's folder in the same CI run on commit 5f18b6d, against 48.1 minutes in all in the CI run on commit 698eef0. `signoff run signoff/tia4.toml --only spec` on commit 4615430, with the same netlists and benches, measured 2,787 s user and 26 s system under `/usr/bin/time` (46.9 CPU-minutes, 9 min 10 s on 8 cores) against 46.6 minutes of spans. The flow runs on two cores, so its span understates its CPU: on commit ea8445a it took 165.5 s user and 19.3 s system.
 
 | Bench | Measures | Runs | CPU each (s) | CPU (min) |
 |---|---|---|---|---|
-| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 460.6 | 23.0 |
-| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 412.9 | 20.6 |
-| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 118.5 | 2.0 |
-| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 145.1 | 2.4 |
-| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 2.2 | 0.0 |
-| all | | 9 | | 48.1 |
+| switch | command bench (`okasense/tia4bench.py`): CH from channel 1 at 10 nA to channel 0 at 0.5 µA and back, break before make, an idle IN stepped to 5 µA, the tail against a lone channel, VDD current, and the model's switch at the same corner | 3 | 584.1 | 29.2 |
+| scan | scan of the four channels by an ADC model in XSPICE, 5 µs conversions and a 20 ns DONE | 3 | 539.9 | 27.0 |
+| powerdown | VDD current and READY with EN low and IBIAS applied, 125 °C | 1 | 158.8 | 2.6 |
+| seq4_flow | command bench without corners: the flow of `seq4`, its timing, route violations and abstract LEF | 1 | 178.3 | 3.0 |
+| sequencer4 | command bench without corners: the cocotb bench of `seq4` and its reset test | 1 | 3.3 | 0.1 |
+| all | | 9 | | 61.9 |
 
-The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the CI run on commit 698eef0, where each run had one core. That run was not timed for each configuration, so these are spans, not measured CPU. In the same run the macro's configuration spent 1.1 minutes on its wake bench (3 runs of 22.6 s on the macro's flat extraction) and the op-amp's 1.1 minutes on opamp_loop (9 runs of 7.6 s):
+The leaves' configuration runs its benches on the leaves alone. Their run times come from the span of each run's folder in the CI run on commit 5f18b6d, where each run had one core. That run was not timed for each configuration, so these are spans, not measured CPU. In the same run the macro's configuration spent 1.6 minutes on its wake bench (3 runs of 32.9 s on the macro's flat extraction) and the op-amp's 1.9 minutes on opamp_loop (9 runs of 12.4 s):
 
 | Bench | Runs | Span each (s) | Spans (min) |
 |---|---|---|---|
-| vddgood_threshold | 180 | 2.1 | 6.4 |
-| trimdac_dnl | 20 | 7.8 | 2.6 |
-| vddgood_valid | 20 | 2.5 | 0.8 |
-| vddgood_supply | 9 | 2.4 | 0.4 |
-| bias_ratio | 3 | 4.2 | 0.2 |
-| lshift | 2 | 5.2 | 0.2 |
-| downshift | 2 | 2.5 | 0.1 |
-| bank_leakage | 1 | 0.8 | 0.0 |
+| vddgood_threshold | 180 | 3.5 | 10.4 |
+| trimdac_dnl | 20 | 14.2 | 4.7 |
+| vddgood_valid | 20 | 3.1 | 1.0 |
+| vddgood_supply | 9 | 3.3 | 0.5 |
+| bias_ratio | 3 | 5.1 | 0.3 |
+| lshift | 2 | 8.3 | 0.3 |
+| downshift | 2 | 4.5 | 0.2 |
+| bank_leakage | 1 | 1.7 | 0.0 |
 
 Figures that a deck cannot measure cleanly (settling, rail distance, phase margin, linearity) come from `python3 -m okasense.post`, which the configuration runs after each deck.
